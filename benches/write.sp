@@ -1,0 +1,144 @@
+Doolatch write testbench: four columns of 16 cells, row decoder and one data path slice, eight writes then four reads
+
+.include build/kit_stdcells.spice
+.include cells/doolatch_bitcell.spice
+.include benches/stimulus/write.inc
+
+* Run at the default reltol: against 1e-4 it halves the run time and moved the worst rail gap
+* at tt by 0.5 % of the supply (16.8 against 16.3 %).
+.option method=gear reltol=1e-3
+
+* supplies
+VVDDA VDDA 0 {vdd}
+VVDDD VDDD 0 {vddd}
+
+* sequencer outputs through the kit's buffers
+XBA0 A0 STIM_A0 VDDD 0 sg13g2_buf_2
+XBA1 A1 STIM_A1 VDDD 0 sg13g2_buf_2
+XBA2 A2 STIM_A2 VDDD 0 sg13g2_buf_2
+XBA3 A3 STIM_A3 VDDD 0 sg13g2_buf_2
+XBWLEN WLEN STIM_WLEN VDDD 0 sg13g2_buf_2
+XBEQ0 EQ0 STIM_EQ0 VDDD 0 sg13g2_buf_2
+XBEQ1 EQ1 STIM_EQ1 VDDD 0 sg13g2_buf_2
+XBEQ2 EQ2 STIM_EQ2 VDDD 0 sg13g2_buf_2
+XBEQ3 EQ3 STIM_EQ3 VDDD 0 sg13g2_buf_2
+XBCS0 CSEL0 STIM_CSEL0 VDDD 0 sg13g2_buf_2
+XBCS1 CSEL1 STIM_CSEL1 VDDD 0 sg13g2_buf_2
+XBCS2 CSEL2 STIM_CSEL2 VDDD 0 sg13g2_buf_2
+XBCS3 CSEL3 STIM_CSEL3 VDDD 0 sg13g2_buf_2
+XBWE WE STIM_WE VDDD 0 sg13g2_buf_2
+XBD D STIM_D VDDD 0 sg13g2_buf_2
+XBSAE SAE STIM_SAE VDDD 0 sg13g2_buf_2
+
+* row decoder
+XROW A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA 0 doolatch_rowdec
+
+* wordline load of the other twelve columns (wire and two access gates, 6 fF each), bitline wire of 16 rows (1.68 fF each)
+CWL0 WL0 0 73f
+CWL1 WL1 0 73f
+CWL2 WL2 0 73f
+CWL3 WL3 0 73f
+CWL4 WL4 0 73f
+CWL5 WL5 0 73f
+CWL6 WL6 0 73f
+CWL7 WL7 0 73f
+CWL8 WL8 0 73f
+CWL9 WL9 0 73f
+CWL10 WL10 0 73f
+CWL11 WL11 0 73f
+CWL12 WL12 0 73f
+CWL13 WL13 0 73f
+CWL14 WL14 0 73f
+CWL15 WL15 0 73f
+CBL0 BL0 0 27f
+CBLB0 BLB0 0 27f
+CBL1 BL1 0 27f
+CBLB1 BLB1 0 27f
+CBL2 BL2 0 27f
+CBLB2 BLB2 0 27f
+CBL3 BL3 0 27f
+CBLB3 BLB3 0 27f
+
+* cells: XR<row>C<column>
+XR0C0 WL0 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR0C1 WL0 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR0C2 WL0 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR0C3 WL0 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR1C0 WL1 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR1C1 WL1 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR1C2 WL1 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR1C3 WL1 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR2C0 WL2 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR2C1 WL2 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR2C2 WL2 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR2C3 WL2 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR3C0 WL3 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR3C1 WL3 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR3C2 WL3 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR3C3 WL3 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR4C0 WL4 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR4C1 WL4 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR4C2 WL4 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR4C3 WL4 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR5C0 WL5 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR5C1 WL5 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR5C2 WL5 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR5C3 WL5 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR6C0 WL6 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR6C1 WL6 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR6C2 WL6 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR6C3 WL6 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR7C0 WL7 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR7C1 WL7 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR7C2 WL7 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR7C3 WL7 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR8C0 WL8 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR8C1 WL8 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR8C2 WL8 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR8C3 WL8 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR9C0 WL9 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR9C1 WL9 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR9C2 WL9 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR9C3 WL9 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR10C0 WL10 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR10C1 WL10 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR10C2 WL10 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR10C3 WL10 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR11C0 WL11 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR11C1 WL11 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR11C2 WL11 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR11C3 WL11 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR12C0 WL12 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR12C1 WL12 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR12C2 WL12 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR12C3 WL12 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR13C0 WL13 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR13C1 WL13 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR13C2 WL13 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR13C3 WL13 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR14C0 WL14 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR14C1 WL14 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR14C2 WL14 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR14C3 WL14 BL3 BLB3 VDDA 0 doolatch_bitcell
+XR15C0 WL15 BL0 BLB0 VDDA 0 doolatch_bitcell
+XR15C1 WL15 BL1 BLB1 VDDA 0 doolatch_bitcell
+XR15C2 WL15 BL2 BLB2 VDDA 0 doolatch_bitcell
+XR15C3 WL15 BL3 BLB3 VDDA 0 doolatch_bitcell
+
+XDP BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 SAE WE D Q VDDA 0 doolatch_datapath
+
+* output load
+XLQ LQ Q VDDD 0 sg13g2_buf_1
+CQ Q 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VDDA) v(WL0) v(WL15) v(Q) v(xdp.dl) v(xdp.dlb) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL3) v(BLB3)
++ v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb) v(xr15c0.q) v(xr15c0.qb) v(xr15c3.q) v(xr15c3.qb)
+tran 100p 67n
+wrdata write.txt v(VDDA) v(WL0) v(WL15) v(Q) v(xdp.dl) v(xdp.dlb) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL3) v(BLB3)
++ v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb) v(xr15c0.q) v(xr15c0.qb) v(xr15c3.q) v(xr15c3.qb)
+.endc
+.end

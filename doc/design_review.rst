@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan of the macro was reviewed against the specification before design work
+began, and a second reading of the plan added cases S1 to S4. Each finding below
+gives the failing case, its severity, the fix taken (or the reason for none) and
+the testbench or recorded run that covers it. Rows named here are rows of the
+signoff configuration; a row that is not met yet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In the reference arrangement the separating transistors are followers above
+       the latch, so at 1.08 V and ss_cold the latch nodes reach about 0.45 V and the
+       input pair never leaves weak inversion.
+     - serious
+     - Cross-coupled inverters precharged high, with the separating switches between
+       the pair's sources and the data lines, so every gate in the stack swings fully.
+     - function_corners and read_access at ss_cold and sf_cold; headroom_mv printed by
+       readpath at every corner.
+   * - R2
+     - No cell size held read SNM at fs_hot and the write at sf_cold together with a
+       load as strong as the access device.
+     - serious
+     - Weak long-channel load, cell devices of at least 0.1 um2, sizes from one joint
+       sweep of fs_hot SNM and sf_cold write trip over mismatch.
+     - read_snm and write_flip at every corner over their samples; the sweep table
+       ``sizing/cell_sweep.csv`` with its script.
+   * - R3
+     - The sense offset of a 1 um2 pair against a 12 uA cell current gave a margin
+       ratio of 4 to 5.6 at ss_cold.
+     - serious
+     - Larger input pair, loads and latch PMOS; input resistance 6 to 8 kOhm; mean cell
+       current 17 uA at tt.
+     - read_margin at every corner.
+   * - R4
+     - Capturing A, WEN and D through hold muxes missed 1 GHz at the slow Liberty with
+       a 5% derate.
+     - serious
+     - Capture bank on a gated clock, one-hot phases with registered outputs, fanout of
+       at most four per flip-flop.
+     - sequencer_slack_slow and sequencer_slack_fast (not built yet, listed).
+   * - R5
+     - The plan's CI time was 354 CPU minutes with the planted faults.
+     - serious
+     - RTL through d_cosim in pattern, energy and readpath; one readpath command;
+       faults aimed at short testbenches.
+     - the CPU table of the README, taken from one measured run.
+   * - R6
+     - The regeneration kick lands on the bitline of the cell being read, in the write
+       polarity, while the wordline is on.
+     - serious
+     - Separating switches sized to limit the kick; swing measured through the wordline
+       fall; each word is read twice before it is rewritten (S1).
+     - read_swing at every corner; function_corners and function_typical with the
+       double read.
+   * - R7
+     - A stuck address bit or a sense enable that never fires still scored every word
+       of a checkerboard.
+     - serious
+     - Address-unique pass, rows 0 and 15 at the corners, reads ordered so that Q
+       changes on every read, and no access time for a read with no edge on Q.
+     - function_typical, function_corners, read_access, and the planted fault that
+       ties a row-address input of the decoder to VSS.
+   * - R8
+     - Both latch inputs fell at every SAE rise.
+     - minor
+     - Removed by the R1 arrangement, where only the losing output falls.
+     - macro testbench.
+   * - R9
+     - The 0-side bitline of the selected column sits at the sense input voltage, which
+       the SNM row does not include.
+     - minor
+     - The snm testbench also prints snm_sensing_mv at the highest sense input voltage.
+     - snm testbench.
+   * - R10
+     - Sequencer outputs were unknown after reset, and the reset release was not
+       synchronised.
+     - minor
+     - Every flip-flop reset, release through two flip-flops.
+     - sequencer_reset (not built yet, listed).
+   * - R11
+     - The corners miss slow and hot, and fast and cold.
+     - minor
+     - Runs at the crossings outside CI.
+     - crossing runs (not built yet, listed).
+   * - R12
+     - The clock could stop in the middle of an access, leaving the wordline on.
+     - minor
+     - BUSY, and the rule that CLK runs while BUSY is high.
+     - cocotb case (not built yet, listed).
+   * - R13
+     - The write was judged while the wordline was still on.
+     - minor
+     - The rail gap is taken at the 50% point of the falling wordline.
+     - write_flip.
+   * - R14
+     - The sequencer clock-to-output was budgeted at typical values.
+     - minor
+     - Budget from the kit's Liberty, so the 3 ns stretch row is not expected to be met.
+     - read_access and read_access_stretch.

@@ -1,0 +1,50 @@
+import numpy as np
+
+from doolatch.measure import MeasureError, crossings, value_at
+
+
+def wordline_fall(time, wordline, supply, start, stop):
+    """Time at which the wordline falls through half the supply, the only such fall within [start, stop]."""
+    falls = crossings(time, wordline, supply / 2, "fall")
+    inside = falls[(falls >= start) & (falls <= stop)]
+    if inside.size != 1:
+        raise MeasureError(f"expected one wordline fall between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                           f"found {inside.size}")
+    return float(inside[0])
+
+
+def rail_gap_pct(high, low, supply):
+    """Larger shortfall of the high node below the supply and of the low node above ground, in percent of the supply.
+
+    A node driven past its rail (the wordline edge couples the low node below ground)
+    has no shortfall, so the gap is never negative.
+    """
+    if not supply > 0:
+        raise MeasureError(f"supply must be positive, got {supply}")
+    return 100.0 * max(supply - high, low, 0.0) / supply
+
+
+def write_gap(time, wordline, high_node, low_node, supply, start, stop):
+    """Rail gap of a written cell at the 50% point of its falling wordline, and that time."""
+    when = wordline_fall(time, wordline, supply, start, stop)
+    high = value_at(time, high_node, when)
+    low = value_at(time, low_node, when)
+    return rail_gap_pct(high, low, supply), when
+
+
+def worst_gap(gaps):
+    """Label and value of the largest gap from (label, gap) pairs; it refuses an empty list or a gap that is not finite."""
+    gaps = list(gaps)
+    if not gaps:
+        raise MeasureError("no write to take the worst of")
+    for label, gap in gaps:
+        if not np.isfinite(gap):
+            raise MeasureError(f"gap of {label} is not finite")
+    return max(gaps, key=lambda pair: pair[1])
+
+
+def logic_level(value, supply, band=0.2):
+    """1 or 0 for a node near a rail; a level within band * supply of half supply raises."""
+    if abs(value - supply / 2) < band * supply:
+        raise MeasureError(f"level {value:.3f} V is neither 0 nor 1 at a {supply:.2f} V supply")
+    return int(value > supply / 2)

@@ -1,0 +1,114 @@
+import json
+import os
+from pathlib import Path
+
+from doolatch.measure import MeasureError, access_time, clock_edge, peak, word_at, words_ok, charge
+from doolatch.waves import column
+
+NS = 1e-9
+
+
+def load_schedule(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such schedule")
+    try:
+        schedule = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for key in ("period_ns", "sample_after_ns", "reads", "writes"):
+        if key not in schedule:
+            raise MeasureError(f"{path}: schedule has no '{key}'")
+    return schedule
+
+
+def supply_from_environment():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def reads(waves, schedule, vdd, clock="v(clk)", outputs=("v(q0)", "v(q1)", "v(q2)", "v(q3)")):
+    """Sample every scheduled read and time every counted one.
+
+    Returns the words read right (every pass of a word right), the number of words,
+    the worst access time in ns (None if any counted read showed no output edge),
+    and one record a read, which holds the reason where a read has no access time.
+    """
+    time = column(waves, "time")
+    clock_wave = column(waves, clock)
+    bits = [column(waves, name) for name in outputs]
+    sample_after = schedule["sample_after_ns"] * NS
+
+    records = []
+    observed = []
+    previous = None
+    for read in schedule["reads"]:
+        edge = clock_edge(time, clock_wave, read["time_ns"] * NS, vdd)
+        word = word_at(time, bits, edge + sample_after, vdd)
+        record = {"time_ns": read["time_ns"], "expected": read["expected"], "read": word, "access_ns": None}
+        if read["counted"]:
+            if previous is None:
+                raise MeasureError("a counted read needs a read before it, so that its output must change")
+            try:
+                record["access_ns"] = access_time(time, edge, bits, previous, read["expected"],
+                                                  sample_after, vdd) / NS
+            except MeasureError as error:
+                record["error"] = str(error)
+        observed.append(word)
+        records.append(record)
+        previous = read["expected"]
+
+    right, total = words_ok(schedule["reads"], observed)
+    if total == 0:
+        raise MeasureError("no counted read in the schedule")
+    timed = [record for record in records if record["access_ns"] is not None]
+    missing = [record for record in records if "error" in record]
+    access = None if missing else max(record["access_ns"] for record in timed)
+    return right, total, access, records
+
+
+def read_swing(waves, schedule, vdd, nodes, clock="v(clk)"):
+    """Worst peak, in volts, of the named nodes over every counted read, from its clock edge to the next request."""
+    time = column(waves, "time")
+    clock_wave = column(waves, clock)
+    length = schedule.get("read_cycles", 4) * schedule["period_ns"] * NS
+    worst_value, worst_where = None, None
+    for read in schedule["reads"]:
+        if not read["counted"]:
+            continue
+        edge = clock_edge(time, clock_wave, read["time_ns"] * NS, vdd)
+        for node in nodes:
+            value = peak(time, column(waves, node), edge, edge + length)
+            if worst_value is None or value > worst_value:
+                worst_value, worst_where = value, (node, read["time_ns"])
+    if worst_value is None:
+        raise MeasureError("no counted read in the schedule")
+    return worst_value, worst_where
+
+
+def read_energy(waves, schedule, vdd, current="i(vdda)", clock="v(clk)", idle_from_ns=25.0):
+    """Energy drawn from the supply in each counted read window, and the idle current late in the window.
+
+    The supply current is that of the source named, which ngspice gives as negative
+    while the source delivers power.
+    """
+    time = column(waves, "time")
+    clock_wave = column(waves, clock)
+    delivered = -column(waves, current)
+    window = schedule["window_ns"] * NS
+    energies, idle = [], []
+    for read in schedule["reads"]:
+        if not read["counted"]:
+            continue
+        edge = clock_edge(time, clock_wave, read["time_ns"] * NS, vdd)
+        energies.append(vdd * charge(time, delivered, edge, edge + window))
+        late = edge + idle_from_ns * NS
+        idle.append(charge(time, delivered, late, edge + window) / (edge + window - late))
+    if not energies:
+        raise MeasureError("no counted read in the schedule")
+    return energies, idle

@@ -1,0 +1,157 @@
+`timescale 1ns / 1ps
+
+module doolatch_sequencer #(
+  parameter int SETUP_CYCLES   = 1,  // capture to wordline on
+  parameter int SENSE_CYCLES   = 1,  // read: wordline on to sense enable
+  parameter int HOLD_CYCLES    = 1,  // read: sense enable to close
+  parameter int CLAMP_CYCLES   = 1,  // write: wordline on to write enable
+  parameter int DRIVE_CYCLES   = 2,  // write: write enable to wordline off
+  parameter int RELEASE_CYCLES = 1   // write: wordline off to column release
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cen,
+  input  logic       wen,
+  input  logic [5:0] a,
+  input  logic [3:0] d,
+  output logic       busy,
+  output logic [3:0] row,
+  output logic       wlen,
+  output logic [3:0] eq,
+  output logic [3:0] csel,
+  output logic       we,
+  output logic       sae,
+  output logic [3:0] data
+);
+
+  // edges after the capture edge
+  localparam int READ_SENSE  = SETUP_CYCLES + SENSE_CYCLES;
+  localparam int READ_END    = READ_SENSE + HOLD_CYCLES;
+  localparam int WRITE_DRIVE = SETUP_CYCLES + CLAMP_CYCLES;
+  localparam int WRITE_CLOSE = WRITE_DRIVE + DRIVE_CYCLES;
+  localparam int WRITE_END   = WRITE_CLOSE + RELEASE_CYCLES;
+
+  logic clock;
+  logic reset_n;
+  logic gated_clock;
+  logic capture_clock;
+
+  // clock root
+  doolatch_tree_buffer clock_buffer (.in(clk), .out(clock));
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+
+  always_ff @(posedge clock or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  doolatch_tree_buffer reset_buffer (.in(reset_sync[1]), .out(reset_n));
+
+  // one-hot phase state
+  // A read or write token enters its chain at the capture edge and moves one
+  // place per edge, so the chain also records WEN for the whole access.
+  logic                 idle;
+  logic                 ready;
+  logic [READ_END-1:0]  read_phase;
+  logic [WRITE_END-1:0] write_phase;
+  logic                 accept;
+  logic                 idle_next;
+
+  assign accept    = ready & cen;
+  assign idle_next = (idle & ~accept) | read_phase[READ_END-1] | write_phase[WRITE_END-1];
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      idle        <= 1'b1;
+      ready       <= 1'b0;
+      busy        <= 1'b1;
+      read_phase  <= '0;
+      write_phase <= '0;
+    end else begin
+      idle        <= idle_next;
+      ready       <= idle_next;
+      busy        <= ~idle_next;
+      read_phase  <= {read_phase[READ_END-2:0], accept & ~wen};
+      write_phase <= {write_phase[WRITE_END-2:0], accept & wen};
+    end
+
+  // capture bank
+  // The bank is clocked only on an accepted request, so it needs no hold mux.
+  // The column select is stored decoded to keep the fan-out of each bit at two.
+  logic [3:0] select;
+
+  doolatch_clock_gate capture_gate (.clock(clock), .enable(accept), .gated_clock(gated_clock));
+  doolatch_tree_buffer capture_buffer (.in(gated_clock), .out(capture_clock));
+
+  always_ff @(posedge capture_clock or negedge reset_n)
+    if (!reset_n) begin
+      row    <= '0;
+      select <= '0;
+      data   <= '0;
+    end else begin
+      row    <= a[5:2];
+      select <= 4'b0001 << a[1:0];
+      data   <= d;
+    end
+
+  // output windows
+  // Each windowed output is set by the phase token one edge before its
+  // window and then holds its own value until the token of its last edge
+  // ends it. Where reads and writes end a window on different tokens, the two
+  // are merged into a close register one edge earlier. Every output
+  // register's input is then two gates deep, which the 1 ns cycle needs at ss
+  // and -40 C. The copy registers carry the held value, so the output
+  // registers drive only their ports.
+  (* keep *) logic wordline_set;
+  (* keep *) logic column_set;
+  logic       wordline_close, column_close;
+  logic       wordline_copy, sense_copy, write_copy;
+  logic [3:0] column_copy;
+  logic       wordline_next, sense_next, write_next;
+  logic [3:0] column_next;
+
+  assign wordline_set = read_phase[SETUP_CYCLES-1] | write_phase[SETUP_CYCLES-1];
+  assign column_set   = read_phase[SETUP_CYCLES-1] | write_phase[WRITE_DRIVE-1];
+
+  assign wordline_next = wordline_set | (wordline_copy & ~wordline_close);
+  assign sense_next    = read_phase[READ_SENSE-1] | (sense_copy & ~read_phase[READ_END-1]);
+  assign write_next    = write_phase[WRITE_DRIVE-1] | (write_copy & ~write_phase[WRITE_END-1]);
+  assign column_next   = ({4{column_set}} & select) | (column_copy & ~{4{column_close}});
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      wordline_close <= 1'b0;
+      column_close   <= 1'b0;
+      wordline_copy  <= 1'b0;
+      sense_copy     <= 1'b0;
+      write_copy     <= 1'b0;
+      column_copy    <= 4'b0000;
+    end else begin
+      wordline_close <= read_phase[READ_END-2] | write_phase[WRITE_CLOSE-2];
+      column_close   <= read_phase[READ_END-2] | write_phase[WRITE_END-2];
+      wordline_copy  <= wordline_next;
+      sense_copy     <= sense_next;
+      write_copy     <= write_next;
+      column_copy    <= column_next;
+    end
+
+  // registered outputs
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      wlen <= 1'b0;
+      sae  <= 1'b0;
+      we   <= 1'b0;
+      csel <= 4'b0000;
+      eq   <= 4'b1111;
+    end else begin
+      wlen <= wordline_next;
+      sae  <= sense_next;
+      we   <= write_next;
+      csel <= column_next;
+      eq   <= ~column_next;
+    end
+
+endmodule

@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Type out the PWL stimulus and the read schedule of the macro-level testbenches."""
+import argparse
+import json
+from pathlib import Path
+
+PERIOD_NS = 1.0
+EDGE_NS = 0.05
+WRITE_CYCLES = 6
+READ_CYCLES = 4
+RESET_CYCLES = 3
+SETTLE_CYCLES = 4
+SAMPLE_AFTER_NS = 5.8
+ADDRESS_BITS = 6
+DATA_BITS = 4
+ROWS = 16
+SELECTS = 4
+
+
+def checkerboard(row, select, inverse=False):
+    word = 0
+    for bit in range(DATA_BITS):
+        value = (row + select + bit) % 2
+        if inverse:
+            value ^= 1
+        word |= value << bit
+    return word
+
+
+def address(row, select):
+    return (row << 2) | select
+
+
+def order_for_change(reads, previous):
+    """Order reads so that consecutive expected words differ, starting after `previous`.
+
+    Each step takes the word value with the most reads left that differs from the
+    last one, which succeeds whenever any such order exists.
+    """
+    remaining = list(reads)
+    ordered = []
+    while remaining:
+        counts = {}
+        for read in remaining:
+            counts[read[1]] = counts.get(read[1], 0) + 1
+        choices = [value for value in counts if value != previous]
+        if not choices:
+            raise ValueError("no order makes Q change on every read")
+        value = max(choices, key=lambda item: (counts[item], -item))
+        index = next(i for i, read in enumerate(remaining) if read[1] == value)
+        ordered.append(remaining.pop(index))
+        previous = value
+    return ordered
+
+
+def group(writes, reads, previous, first_word, passes_per_word=2):
+    """Write a group of words, then read every word once or twice, each pass ordered so that Q always changes."""
+    operations = [("write", addr, word) for addr, word in writes]
+    numbered = [(addr, word, first_word + index) for index, (addr, word) in enumerate(reads)]
+    first = order_for_change(numbered, previous)
+    second = order_for_change(first, first[-1][1])
+    passes = ((1, first), (2, second)) if passes_per_word == 2 else ((1, first),)
+    for pass_number, ordered in passes:
+        operations += [("read", addr, word, pass_number, word_id) for addr, word, word_id in ordered]
+    return operations, second[-1][1]
+
+
+def pattern_groups():
+    """The pattern's three groups: checkerboard, inverse, and the address-unique pass."""
+    groups = []
+    for inverse in (False, True):
+        writes = [(address(row, 0), checkerboard(row, 0, inverse)) for row in range(ROWS)]
+        writes += [(address(5, select), checkerboard(5, select, inverse)) for select in range(1, SELECTS)]
+        reads = writes[:ROWS] + [(address(5, select), checkerboard(5, select, inverse))
+                                 for select in range(SELECTS)]
+        groups.append((writes, reads))
+    rows = [(address(row, 0), row) for row in range(ROWS)]
+    one_hot = [(address(5, select), 1 << select) for select in range(SELECTS)]
+    groups.append((rows + one_hot, rows + one_hot))
+    return groups
+
+
+def plan(bench, segment=None):
+    primer_address, primer_word = address(1, 1), 0b0110
+    operations = [("write", primer_address, primer_word), ("primer", primer_address, primer_word, 0, -1)]
+    previous = primer_word
+
+    groups = []
+    if bench == "macro":
+        for inverse in (False, True):
+            words = [(address(row, select), checkerboard(row, select, inverse))
+                     for row in (0, ROWS - 1) for select in range(SELECTS)]
+            groups.append((words, words))
+    elif bench == "pattern":
+        groups.append(pattern_groups()[segment])
+    elif bench == "energy":
+        words = [(address(5, 2), checkerboard(5, 2)), (address(10, 1), checkerboard(10, 1, True))]
+        groups.append((words, words))
+    else:
+        raise ValueError(f"unknown bench {bench}")
+
+    word_count = 0
+    for writes, reads in groups:
+        added, previous = group(writes, reads, previous, word_count, 2 if bench == "macro" else 1)
+        operations += added
+        word_count += len(reads)
+    return operations
+
+
+def pwl(points):
+    text = " ".join(f"{time:.4f}n {value}" for time, value in points)
+    return f"pwl({text})"
+
+
+def level_points(changes, total_ns, vdd="{vddd}"):
+    """Levels that change at given times (ns), each change a 50 ps ramp."""
+    points = [(0.0, "0")]
+    level = 0
+    for time, value in changes:
+        if value == level:
+            continue
+        points.append((time, vdd if level else "0"))
+        points.append((time + EDGE_NS, vdd if value else "0"))
+        level = value
+    points.append((total_ns, vdd if level else "0"))
+    return points
+
+
+def build(bench, operations, energy_window_ns):
+    cycle = RESET_CYCLES + SETTLE_CYCLES
+    requests = []
+    for operation in operations:
+        requests.append((cycle, operation))
+        if operation[0] == "write":
+            cycle += WRITE_CYCLES
+        elif bench == "energy":
+            cycle += round(energy_window_ns / PERIOD_NS)
+        else:
+            cycle += READ_CYCLES
+    total_cycles = cycle + READ_CYCLES + 2
+    total_ns = total_cycles * PERIOD_NS
+
+    # inputs move at the falling clock edge, half a period clear of the sampling edge
+    def change_time(request_cycle):
+        return (request_cycle - 0.5) * PERIOD_NS
+
+    signals = {"RST_N": [(RESET_CYCLES * PERIOD_NS - 0.5, 1)], "CEN": [], "WEN": []}
+    for bit in range(ADDRESS_BITS):
+        signals[f"A{bit}"] = []
+    for bit in range(DATA_BITS):
+        signals[f"D{bit}"] = []
+
+    schedule = {"period_ns": PERIOD_NS, "total_ns": total_ns, "sample_after_ns": SAMPLE_AFTER_NS,
+                "reads": [], "writes": []}
+    if bench == "energy":
+        schedule["window_ns"] = energy_window_ns
+    word_ids = set()
+    for request_cycle, operation in requests:
+        kind, addr, word = operation[:3]
+        start = change_time(request_cycle)
+        signals["CEN"] += [(start, 1), (start + PERIOD_NS, 0)]
+        signals["WEN"] += [(start, 1 if kind == "write" else 0)]
+        for bit in range(ADDRESS_BITS):
+            signals[f"A{bit}"].append((start, (addr >> bit) & 1))
+        if kind == "write":
+            for bit in range(DATA_BITS):
+                signals[f"D{bit}"].append((start, (word >> bit) & 1))
+            schedule["writes"].append({"time_ns": request_cycle * PERIOD_NS, "address": addr, "word": word})
+        else:
+            counted = kind == "read"
+            if counted:
+                word_ids.add(operation[4])
+            schedule["reads"].append({
+                "time_ns": request_cycle * PERIOD_NS,
+                "address": addr,
+                "expected": word,
+                "counted": counted,
+                "word": operation[4],
+                "pass": operation[3],
+            })
+
+    lines = [f"* generated by scripts/gen_stimulus.py {bench}; do not edit by hand"]
+    lines.append(f".tran 10p {total_ns:.1f}n")
+    lines.append(f"VSTIM_CLK STIM_CLK 0 pulse(0 {{vddd}} {PERIOD_NS:.3f}n {EDGE_NS}n {EDGE_NS}n "
+                 f"{PERIOD_NS / 2 - EDGE_NS:.3f}n {PERIOD_NS:.3f}n)")
+    for name, changes in signals.items():
+        lines.append(f"VSTIM_{name} STIM_{name} 0 {pwl(level_points(changes, total_ns))}")
+    schedule["words"] = len(word_ids)
+    return "\n".join(lines) + "\n", schedule
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["macro", "pattern", "energy"])
+    parser.add_argument("--segment", type=int, choices=[1, 2, 3],
+                        help="pattern only: the group that this segment writes and reads")
+    parser.add_argument("--out", type=Path, default=Path("benches/stimulus"))
+    parser.add_argument("--energy-window-ns", type=float, default=50.0)
+    arguments = parser.parse_args()
+
+    if (arguments.bench == "pattern") != (arguments.segment is not None):
+        parser.error("--segment goes with the pattern, and the pattern needs it")
+    segment = None if arguments.segment is None else arguments.segment - 1
+    operations = plan(arguments.bench, segment)
+    stimulus, schedule = build(arguments.bench, operations, arguments.energy_window_ns)
+    name = arguments.bench if segment is None else f"pattern_{arguments.segment}"
+    command = f"scripts/gen_stimulus.py {arguments.bench}"
+    if segment is not None:
+        command += f" --segment {arguments.segment}"
+        # each segment starts from the state that the segments before it leave
+        schedule["initial"] = [[addr, word] for writes, _ in pattern_groups()[:segment] for addr, word in writes]
+    stimulus = stimulus.replace("scripts/gen_stimulus.py " + arguments.bench, command, 1)
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    (arguments.out / f"{name}.inc").write_text(stimulus)
+    schedule["generator"] = command
+    (arguments.out / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -106,3 +106,34 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - minor
      - Budget from the kit's Liberty, so the 3 ns stretch row is not expected to be met.
      - read_access and read_access_stretch.
+   * - S1
+     - A read that flips its own cell passes every row, because the latch has already
+       taken the right value and each word is read once.
+     - serious
+     - The macro testbench reads every word twice before it is rewritten and counts a
+       word only if both reads are right; the write testbench reads every written cell
+       back over its mismatch samples.
+     - function_corners at every corner; write_flip over its samples.
+   * - S2
+     - BUSY was low at edges where the sequencer ignores a request: after the reset
+       release, and at the edge after a request.
+     - serious
+     - BUSY resets high, is registered high from the accepting edge, and falls only once
+       the synchronised reset is released and the next edge can accept.
+     - the sequencer self-check in Icarus, run by ``make test`` on the RTL, with longer
+       phases and on the synthesised netlist; the cocotb case is not built yet.
+   * - S3
+     - The model comparison leaves out the sequencer's clock-to-output on both sides.
+     - serious
+     - The model is not built yet. Its entry on the pending list requires the
+       sequencer's clock-to-output at each corner in the model and the synthesised
+       netlist in the transistor read of readpath.
+     - model_access (pending).
+   * - S4
+     - Cutting CSEL right after SAE leaves the bitline floating under cell current.
+     - serious
+     - The cut is not used, because the read swing meets its limit without it, so the
+       column stays clamped through its equaliser whenever CSEL is off. A later cut must
+       turn the column's equaliser on with it.
+     - read_swing at every corner.
+

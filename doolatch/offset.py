@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
+from doolatch.measure import MeasureError
+from doolatch.readout import signoff_environment
+
 UA = 1e-6
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -156,11 +159,9 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=8)
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist, supply = signoff_environment()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     path = folder / "offset.sp"
     path.write_text(deck(arguments.copies, f"{arguments.common_ua}u", header, netlist))

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from doolatch.measure import MeasureError
-from doolatch.readout import load_schedule, reads, supply_from_environment
+from doolatch.readout import load_schedule, reads, signoff_environment
 from doolatch.waves import WaveError, read_wrdata
 
 SEGMENTS = 3
@@ -74,11 +74,9 @@ def segment_deck(root, header, netlist, segment):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = supply_from_environment()
-    except (KeyError, MeasureError) as error:
-        print(f"error: {error} is not set" if isinstance(error, KeyError) else f"error: {error}", file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     root = Path.cwd()
     vvp = root / "build/sequencer_cosim.vvp"

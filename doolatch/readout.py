@@ -8,7 +8,11 @@ from doolatch.waves import column
 NS = 1e-9
 
 
-def load_schedule(path):
+READ_KEYS = ("period_ns", "sample_after_ns", "reads", "writes")
+
+
+def load_schedule(path, keys=READ_KEYS):
+    """A testbench's stimulus schedule (JSON), which must hold every key in keys."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such schedule")
@@ -16,7 +20,7 @@ def load_schedule(path):
         schedule = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: {error}") from None
-    for key in ("period_ns", "sample_after_ns", "reads", "writes"):
+    for key in keys:
         if key not in schedule:
             raise MeasureError(f"{path}: schedule has no '{key}'")
     return schedule
@@ -30,6 +34,16 @@ def supply_from_environment():
         return float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def signoff_environment():
+    """The run folder, header, netlist and supply that signoff gives a command testbench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    return folder, header, netlist, supply_from_environment()
 
 
 def reads(waves, schedule, vdd, clock="v(clk)", outputs=("v(q0)", "v(q1)", "v(q2)", "v(q3)")):

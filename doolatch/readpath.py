@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from doolatch import offset
+from doolatch.measure import MeasureError
+from doolatch.readout import signoff_environment
 
 UA = 1e-6
 ROWS = 16
@@ -132,11 +134,9 @@ def main(argv=None):
     parser.add_argument("--span-ua", type=float, default=8.0)
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set", file=sys.stderr)
+        folder, header, netlist, supply = signoff_environment()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
     root = Path.cwd()
 

@@ -1,11 +1,10 @@
-import json
 import os
 import sys
 from pathlib import Path
 
 from doolatch.measure import MeasureError, peak, value_at
 from doolatch.railgap import logic_level, worst_gap, write_gap
-from doolatch.readout import supply_from_environment
+from doolatch.readout import load_schedule as load_read_schedule, supply_from_environment
 from doolatch.waves import WaveError, column, read_wrdata
 
 NS = 1e-9
@@ -13,15 +12,7 @@ SCHEDULE = Path("benches/stimulus/write.json")
 
 
 def load_schedule(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such schedule")
-    try:
-        schedule = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    for key in ("writes", "reads", "period_ns"):
-        if key not in schedule:
-            raise MeasureError(f"{path}: schedule has no '{key}'")
+    schedule = load_read_schedule(path, ("writes", "reads", "period_ns"))
     if not schedule["writes"] or not schedule["reads"]:
         raise MeasureError(f"{path}: schedule needs writes and reads")
     return schedule

@@ -1,47 +1,9 @@
 rowdec check: every address, wordline timing, wrong-wordline peak, standby leakage
 .include build/kit_stdcells.spice
 
-* Addresses run 0 15 1 14 2 13 ... so that most bits change between accesses.
-* Each access takes 4 ns: the address changes at its start, WLEN is high from
-* 1 ns to 3 ns. Inputs come through kit buffers on VDDD with 50 ps edges.
-.param slot=4n
-.param edge=50p
-.csparam supply={vdd}
-
-VDD vdd 0 {vdd}
-VDDD vddd 0 {vddd}
-
-VA0 a0_in 0 pwl(0 0 4n 0 4.05n {vddd} 12n {vddd} 12.05n 0 20n 0 20.05n {vddd} 28n {vddd} 28.05n 0 36n 0 36.05n {vddd} 44n {vddd} 44.05n 0 52n 0 52.05n {vddd} 60n {vddd} 60.05n 0)
-VA1 a1_in 0 pwl(0 0 4n 0 4.05n {vddd} 8n {vddd} 8.05n 0 12n 0 12.05n {vddd} 20n {vddd} 20.05n 0 24n 0 24.05n {vddd} 28n {vddd} 28.05n 0 36n 0 36.05n {vddd} 40n {vddd} 40.05n 0 44n 0 44.05n {vddd} 52n {vddd} 52.05n 0 56n 0 56.05n {vddd} 60n {vddd} 60.05n 0)
-VA2 a2_in 0 pwl(0 0 4n 0 4.05n {vddd} 8n {vddd} 8.05n 0 12n 0 12.05n {vddd} 16n {vddd} 16.05n 0 20n 0 20.05n {vddd} 24n {vddd} 24.05n 0 28n 0 28.05n {vddd} 36n {vddd} 36.05n 0 40n 0 40.05n {vddd} 44n {vddd} 44.05n 0 48n 0 48.05n {vddd} 52n {vddd} 52.05n 0 56n 0 56.05n {vddd} 60n {vddd} 60.05n 0)
-VA3 a3_in 0 pwl(0 0 4n 0 4.05n {vddd} 8n {vddd} 8.05n 0 12n 0 12.05n {vddd} 16n {vddd} 16.05n 0 20n 0 20.05n {vddd} 24n {vddd} 24.05n 0 28n 0 28.05n {vddd} 32n {vddd} 32.05n 0 36n 0 36.05n {vddd} 40n {vddd} 40.05n 0 44n 0 44.05n {vddd} 48n {vddd} 48.05n 0 52n 0 52.05n {vddd} 56n {vddd} 56.05n 0 60n 0 60.05n {vddd})
-VEN wlen_in 0 pulse(0 {vddd} 1n {edge} {edge} {2n-edge} {slot})
-
-XB0 a0 a0_in vddd 0 sg13g2_buf_2
-XB1 a1 a1_in vddd 0 sg13g2_buf_2
-XB2 a2 a2_in vddd 0 sg13g2_buf_2
-XB3 a3 a3_in vddd 0 sg13g2_buf_2
-XBEN wlen wlen_in vddd 0 sg13g2_buf_2
+.include benches/rowdec_fixture.inc
 
 XDUT a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
-
-* 16 cells of 32 access gates and 16 pitches of wire, upper estimate
-CW0 wl0 0 60f
-CW1 wl1 0 60f
-CW2 wl2 0 60f
-CW3 wl3 0 60f
-CW4 wl4 0 60f
-CW5 wl5 0 60f
-CW6 wl6 0 60f
-CW7 wl7 0 60f
-CW8 wl8 0 60f
-CW9 wl9 0 60f
-CW10 wl10 0 60f
-CW11 wl11 0 60f
-CW12 wl12 0 60f
-CW13 wl13 0 60f
-CW14 wl14 0 60f
-CW15 wl15 0 60f
 
 .option method=gear reltol=1e-4
 .save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdut.vdrv) i(VDD)

@@ -128,3 +128,32 @@ def words_ok(reads, observed):
         right = word is not None and word == read["expected"]
         verdict[read["word"]] = verdict.get(read["word"], True) and right
     return sum(verdict.values()), len(verdict)
+
+
+def decoded_rows(time, enable, address_bits, wordlines, vdd, high=0.9, low=0.1):
+    """Addresses that the row decoder selects alone.
+
+    An access runs from a rising 50% crossing of the wordline enable to the next
+    rising crossing (or the end of the waveform). Its address is the word on the
+    address bits (LSB first) at the enable's rise. The address counts as decoded
+    when its own wordline passes high * vdd in the access and every other
+    wordline stays below low * vdd. Returns the set of addresses decoded right
+    and the number of accesses.
+    """
+    time, enable = _check(time, enable)
+    starts = crossings(time, enable, vdd / 2, "rise")
+    if starts.size == 0:
+        raise MeasureError("the wordline enable never rises, so no access is decoded")
+    ends = np.append(starts[1:], time[-1])
+    right = set()
+    for start, stop in zip(starts, ends):
+        address = word_at(time, address_bits, start, vdd)
+        if address is None:
+            raise MeasureError(f"address unknown at the access starting {start * 1e9:.3f} ns")
+        if address >= len(wordlines):
+            raise MeasureError(f"address {address} has no wordline")
+        own = peak(time, wordlines[address], start, stop)
+        others = [peak(time, line, start, stop) for row, line in enumerate(wordlines) if row != address]
+        if own > high * vdd and max(others, default=0.0) < low * vdd:
+            right.add(address)
+    return right, int(starts.size)

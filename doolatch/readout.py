@@ -105,7 +105,7 @@ def read_swing(waves, schedule, vdd, nodes, clock="v(clk)"):
     return worst_value, worst_where
 
 
-def read_energy(waves, schedule, vdd, current="i(vdda)", clock="v(clk)", idle_from_ns=25.0):
+def read_energy(waves, schedule, vdd, current="i(vvdda)", clock="v(clk)", idle_from_ns=25.0):
     """Energy drawn from the supply in each counted read window, and the idle current late in the window.
 
     The supply current is that of the source named, which ngspice gives as negative

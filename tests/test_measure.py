@@ -162,7 +162,7 @@ def test_read_energy_of_known_current():
     time = waves["time"]
     schedule["window_ns"] = 4.0
     current = np.where((time > 10.6 * NS) & (time < 11.6 * NS), 1e-3, 10e-9)
-    waves["i(vdda)"] = -current
+    waves["i(vvdda)"] = -current
     energies, idle = read_energy(waves, schedule, VDD, idle_from_ns=2.0)
     assert energies[0] == pytest.approx(VDD * (1e-3 * 1 * NS + 10e-9 * 3 * NS), rel=1e-2)
     assert idle[1] == pytest.approx(10e-9, rel=1e-6)

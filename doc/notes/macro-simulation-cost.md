@@ -5,3 +5,12 @@ The whole macro at transistor level (about 1,540 cell devices and 1,000 more in 
 The first pattern testbench was one deck of 851 ns (every word read twice), which would have needed about 90 CPU minutes at tt. The double read now stands in the macro testbench, which runs at every corner, and the pattern reads each word once. The pattern is split into three segments (checkerboard, inverse, address-unique pass) of about 220 ns each, which the pattern command runs side by side. Each segment starts from the cell state that the segments before it leave, given as initial conditions.
 
 signoff's `minutes` is a time-out of the run, not a budget. The first runs used 15 and 20 minutes for the energy and macro testbenches and were stopped before they finished. The settings now leave room for the slow corners.
+
+## The first whole run
+
+The first whole run of `.ci/run` on a fresh clone (2026-12-24) was stopped after 48 minutes, with the five macro corners still running. With eight ngspice runs sharing the 8 cores, the macro took about 18 CPU-s per simulated ns, three times the figure above from a single run: the runs slow each other down. At that rate the macro testbench alone needs about 75 CPU minutes a corner, and the planted fault, which reran the whole pattern (three segments of about 220 ns), added some 200 CPU minutes after the rows. The run would have passed CI's two hours.
+
+Two changes were made:
+
+- The macro, pattern and energy testbenches let ngspice take steps of up to 50 ps between edges (`.tran 10p T 0 50p`); before, the print step of 10 ps also capped the time step. On the first 20 ns of the macro testbench at tt this took 294 CPU-s against 418 (4842 Newton iterations against 7913). The clock and output crossings moved by up to 10 ps, from linear interpolation between the wider steps; 100 ps and 200 ps caps gave no further gain.
+- The planted fault (row-address input A0 tied to VSS) is aimed at the project's row `decode_rows`, the row decoder alone walking all 16 addresses, which takes 10 CPU-s a corner and reads 8 of 16 rows under the fault. The pattern's address-unique pass still guards the same case in the whole macro.

@@ -32,7 +32,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - Weak long-channel load, cell devices of at least 0.1 um2, sizes from one joint
        sweep of fs_hot SNM and sf_cold write trip over mismatch.
      - read_snm and write_flip at every corner over their samples; the sweep table
-       ``sizing/cell_sweep.csv`` with its script.
+       ``sizing/cell_sweep.csv`` with its script. The write misses its 10% at ss_cold,
+       ff_hot and sf_cold in some mismatch samples (pending list).
    * - R3
      - The sense offset of a 1 um2 pair against a 12 uA cell current gave a margin
        ratio of 4 to 5.6 at ss_cold.
@@ -67,8 +68,9 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - serious
      - Address-unique pass, rows 0 and 15 at the corners, reads ordered so that Q
        changes on every read, and no access time for a read with no edge on Q.
-     - function_typical, function_corners, read_access, and the planted fault that
-       ties a row-address input of the decoder to VSS.
+     - function_typical, function_corners, read_access; the project's row decode_rows
+       (the decoder alone over all 16 addresses), which catches the planted fault that
+       ties a row-address input of the decoder to VSS in 10 CPU-s a corner.
    * - R8
      - Both latch inputs fell at every SAE rise.
      - minor
@@ -113,7 +115,9 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - The macro testbench reads every word twice before it is rewritten and counts a
        word only if both reads are right; the write testbench reads every written cell
        back over its mismatch samples.
-     - function_corners at every corner; write_flip over its samples.
+     - function_corners at every corner; write_flip over its samples, where 5 samples
+       at ff_hot and 3 at sf_cold read a written cell back wrong; each of those writes
+       was already far from the rails when the wordline fell (pending list).
    * - S2
      - BUSY was low at edges where the sequencer ignores a request: after the reset
        release, and at the edge after a request.

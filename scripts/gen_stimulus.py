@@ -55,8 +55,15 @@ def order_for_change(reads, previous):
 
 
 def group(writes, reads, previous, first_word, passes_per_word=2):
-    """Write a group of words, then read every word once or twice, each pass ordered so that Q always changes."""
+    """Write a group of words, then read every word once or twice, each pass ordered so that Q always changes.
+
+    A read expects what the array holds once the group's writes are done, so where
+    two writes share an address (row 5, select 0 in the address-unique pass) the
+    later word is the one read back, at both of its reads.
+    """
     operations = [("write", addr, word) for addr, word in writes]
+    held = dict(writes)
+    reads = [(addr, held[addr]) for addr, _ in reads]
     numbered = [(addr, word, first_word + index) for index, (addr, word) in enumerate(reads)]
     first = order_for_change(numbered, previous)
     second = order_for_change(first, first[-1][1])

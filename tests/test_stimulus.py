@@ -1,0 +1,42 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parent.parent / "scripts" / "gen_stimulus.py"
+spec = importlib.util.spec_from_file_location("gen_stimulus", SCRIPT)
+gen = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gen)
+
+
+def replay(operations, initial=()):
+    """Expected words checked against a plain model of the array, in the order of the operations."""
+    held = dict(initial)
+    misses = []
+    for operation in operations:
+        kind, addr, word = operation[:3]
+        if kind == "write":
+            held[addr] = word
+        elif held.get(addr) != word:
+            misses.append((addr, word, held.get(addr)))
+    return misses
+
+
+@pytest.mark.parametrize("bench, segment", [("macro", None), ("energy", None),
+                                            ("pattern", 0), ("pattern", 1), ("pattern", 2)])
+def test_every_read_expects_what_the_array_holds(bench, segment):
+    earlier = [] if segment is None else [w for writes, _ in gen.pattern_groups()[:segment] for w in writes]
+    assert replay(gen.plan(bench, segment), earlier) == []
+
+
+def test_replay_catches_a_stale_expectation():
+    # row 5, select 0 written twice: only the later word may be expected
+    operations = [("write", 20, 5), ("write", 20, 1), ("read", 20, 5, 1, 0)]
+    assert replay(operations) == [(20, 5, 1)]
+
+
+def test_address_unique_pass_reads_twenty_words_with_q_changing():
+    reads = [op for op in gen.plan("pattern", 2) if op[0] == "read"]
+    assert len({op[4] for op in reads}) == 20
+    words = [op[2] for op in gen.plan("pattern", 2) if op[0] in ("read", "primer")]
+    assert all(a != b for a, b in zip(words, words[1:]))

@@ -7,7 +7,8 @@ Doolatch energy testbench: reads 50 ns apart (20 MHz), energy from VDDA, sequenc
 .include cells/doolatch_core.spice
 .include benches/stimulus/energy.inc
 .include benches/stimulus/array_ic_core.inc
-.option method=gear reltol=1e-3
+* KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
+.option method=gear reltol=1e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

@@ -8,7 +8,8 @@ Doolatch macro testbench: checkerboard and inverse on rows 0 and 15 across all s
 .include cells/doolatch_macro.spice
 .include benches/stimulus/array_ic_macro.inc
 .include benches/stimulus/macro.inc
-.option method=gear reltol=1e-3
+* KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
+.option method=gear reltol=1e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

@@ -7,7 +7,8 @@ Doolatch pattern testbench: checkerboard and inverse on every row at select 0 an
 .include cells/doolatch_core.spice
 .include benches/stimulus/pattern_1.inc
 .include benches/stimulus/array_ic_core.inc
-.option method=gear reltol=1e-3
+* KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
+.option method=gear reltol=1e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

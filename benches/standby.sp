@@ -7,7 +7,8 @@ Doolatch standby testbench: whole macro after reset with the clock stopped, leak
 .include cells/doolatch_core.spice
 .include cells/doolatch_macro.spice
 .include benches/stimulus/array_ic_macro.inc
-.option method=gear reltol=1e-3
+* KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
+.option method=gear reltol=1e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

@@ -14,3 +14,9 @@ Two changes were made:
 
 - The macro, pattern and energy testbenches let ngspice take steps of up to 50 ps between edges (`.tran 10p T 0 50p`); before, the print step of 10 ps also capped the time step. On the first 20 ns of the macro testbench at tt this took 294 CPU-s against 418 (4842 Newton iterations against 7913). The clock and output crossings moved by up to 10 ps, from linear interpolation between the wider steps; 100 ps and 200 ps caps gave no further gain.
 - The planted fault (row-address input A0 tied to VSS) is aimed at the project's row `decode_rows`, the row decoder alone walking all 16 addresses, which takes 10 CPU-s a corner and reads 8 of 16 rows under the fault. The pattern's address-unique pass still guards the same case in the whole macro.
+
+## The slow corner and the sparse solver
+
+In the second whole run the macro testbench took about 33 minutes at fs_hot and sf_cold, 40 at tt and ff_hot, and had not finished at ss_cold after 100 minutes. ngspice's `rusage` on the first 20 ns at ss_cold showed why: 485 of 670 s went into factoring the matrix with the default Sparse 1.3 solver, against 50 of 294 s at tt. The Newton iterations per time point were no more than at tt.
+
+With KLU (`.option klu`) the same 20 ns at ss_cold took 126 CPU-s, and at tt 142 CPU-s, with the same time points and iterations, and waveforms that differ by at most 36 nV (ss_cold) and 0.2 nV (tt). The whole-macro testbenches (macro, pattern, energy, standby) now use KLU. The energy deck's `d_cosim` sequencer also ran under KLU. The slice and cell testbenches keep the default solver, and KLU is not used with `.noise`.

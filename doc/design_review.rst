@@ -70,7 +70,9 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        changes on every read, and no access time for a read with no edge on Q.
      - function_typical, function_corners, read_access; the project's row decode_rows
        (the decoder alone over all 16 addresses), which catches the planted fault that
-       ties a row-address input of the decoder to VSS in 10 CPU-s a corner.
+       ties a row-address input of the decoder to VSS in 10 CPU-s a corner. The
+       pattern with the same fault, run once outside CI (``signoff sim`` at tt,
+       2026-12-24, schematic), read 36 of 60 words right, 12 in each segment.
    * - R8
      - Both latch inputs fell at every SAE rise.
      - minor

@@ -44,4 +44,22 @@ The cell is a 6T cell in which each half has a PMOS driver of 0.6/0.22 um, an NM
 
 The figures below are from the schematic, with estimated wire loads and the kit's junction areas. Each names the run that made it.
 
-FIGURES
+All figures come from one run of the sign-off (`.ci/run` on a fresh clone of commit 7517cb1, 2026-12-24), on the schematic. Access time runs from the rising clock edge that takes the request to the last 50% crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF.
+
+| Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Read access time (ns) | 3.007 | 3.618 | 2.779 | 3.241 | 3.378 | at most 5 |
+| Peak bitline and data-line swing in a read (mV) | 312.5 | 226.2 | 396.3 | 245.9 | 292.1 | at most 500 |
+| Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
+| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.64 | 75.1 | 66.9 (5 samples wrong) | 50.3 (3 samples wrong) | 5.20 | at most 10 |
+| Read margin ratio, lower of 2 samples | 32.1 | 23.9 | 37.5 | 26.0 | 29.9 | at least 6 |
+| Words right, whole macro (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
+
+| Characteristic | Value | Condition | Limit |
+|---|---|---|---|
+| Read energy per 4-bit access from VDDA | 2.216 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Idle current from VDDA between reads | 393 nA | same run | |
+| Standby leakage, clock stopped | 4183 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
+| Words right, whole pattern (of 60) | 60 | tt | at least 60 |
+
+The write misses its limit at ss_cold, ff_hot and sf_cold, and the standby leakage is more than four times its limit. Both stand in `signoff/pending` with their reasons. In 5 mismatch samples at ff_hot and 3 at sf_cold, a written cell reads back wrong, so this first cut does not write reliably at those corners. The read access time at tt is 7 ps above the 3 ns stretch goal.

@@ -20,3 +20,7 @@ Two changes were made:
 In the second whole run the macro testbench took about 33 minutes at fs_hot and sf_cold, 40 at tt and ff_hot, and had not finished at ss_cold after 100 minutes. ngspice's `rusage` on the first 20 ns at ss_cold showed why: 485 of 670 s went into factoring the matrix with the default Sparse 1.3 solver, against 50 of 294 s at tt. The Newton iterations per time point were no more than at tt.
 
 With KLU (`.option klu`) the same 20 ns at ss_cold took 126 CPU-s, and at tt 142 CPU-s, with the same time points and iterations, and waveforms that differ by at most 36 nV (ss_cold) and 0.2 nV (tt). The whole-macro testbenches (macro, pattern, energy, standby) now use KLU. The energy deck's `d_cosim` sequencer also ran under KLU. The slice and cell testbenches keep the default solver, and KLU is not used with `.noise`.
+
+## Measured after both changes
+
+The whole run of `.ci/run` on a fresh clone of commit 7517cb1 (2026-12-24) took 39 minutes of wall time and 239 CPU minutes on 8 cores. The macro testbench took 18 to 24 minutes a corner, 107 CPU minutes in all, against 40 in the plan's budget. The whole run is still 20% over the plan's 200 CPU minutes, and that stands in `signoff/pending`. The README has the table for each testbench.

@@ -33,6 +33,7 @@ generated: venv
 	for segment in 1 2 3; do $(PYTHON) scripts/gen_stimulus.py pattern --segment $$segment; done
 	$(PYTHON) scripts/gen_array_ic.py xdut.xcore.xarray --out benches/stimulus/array_ic_macro.inc
 	$(PYTHON) scripts/gen_array_ic.py xcore.xarray --out benches/stimulus/array_ic_core.inc
+	$(PYTHON) scripts/gen_array_ic.py xarray --out benches/stimulus/array_ic_standby.inc
 	$(PYTHON) scripts/gen_write_stimulus.py
 	git diff --exit-code -- cells/doolatch_array.spice benches/stimulus
 

@@ -20,6 +20,7 @@ XBCLK CLK STIM_CLK VDDD 0 sg13g2_buf_2
 XBRST RST_N STIM_RST_N VDDD 0 sg13g2_buf_2
 XBCEN CEN STIM_CEN VDDD 0 sg13g2_buf_2
 XBWEN WEN STIM_WEN VDDD 0 sg13g2_buf_2
+XBSLEEP SLEEP STIM_SLEEP VDDD 0 sg13g2_buf_2
 XBA0 A0 STIM_A0 VDDD 0 sg13g2_buf_2
 XBA1 A1 STIM_A1 VDDD 0 sg13g2_buf_2
 XBA2 A2 STIM_A2 VDDD 0 sg13g2_buf_2
@@ -31,7 +32,7 @@ XBD1 D1 STIM_D1 VDDD 0 sg13g2_buf_2
 XBD2 D2 STIM_D2 VDDD 0 sg13g2_buf_2
 XBD3 D3 STIM_D3 VDDD 0 sg13g2_buf_2
 
-XDUT CLK RST_N CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 BUSY VDDA VDDD 0 doolatch_macro
+XDUT CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 BUSY VDDA VDDD 0 doolatch_macro
 
 * output loads
 XLQ0 LQ0 Q0 VDDD 0 sg13g2_buf_1

@@ -19,6 +19,7 @@ XBCLK CLK STIM_CLK VDDD 0 sg13g2_buf_2
 XBRST RST_N STIM_RST_N VDDD 0 sg13g2_buf_2
 XBCEN CEN STIM_CEN VDDD 0 sg13g2_buf_2
 XBWEN WEN STIM_WEN VDDD 0 sg13g2_buf_2
+XBSLEEP SLEEP STIM_SLEEP VDDD 0 sg13g2_buf_2
 XBA0 A0 STIM_A0 VDDD 0 sg13g2_buf_2
 XBA1 A1 STIM_A1 VDDD 0 sg13g2_buf_2
 XBA2 A2 STIM_A2 VDDD 0 sg13g2_buf_2
@@ -30,10 +31,10 @@ XBD1 D1 STIM_D1 VDDD 0 sg13g2_buf_2
 XBD2 D2 STIM_D2 VDDD 0 sg13g2_buf_2
 XBD3 D3 STIM_D3 VDDD 0 sg13g2_buf_2
 
-XSEQ CLK RST_N CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY
-+ ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE SAE DATA0 DATA1 DATA2 DATA3
+XSEQ CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY
++ ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N DATA0 DATA1 DATA2 DATA3
 + VDDD 0 doolatch_sequencer_cosim
-XCORE ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE SAE
+XCORE ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N
 + DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDDA 0 doolatch_core
 
 * output loads

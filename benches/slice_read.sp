@@ -14,6 +14,7 @@ VEQ0 seq_eq0 0 pwl(0 {vddd} 4n {vddd} 4.05n 0 7n 0 7.05n {vddd} 10n {vddd} 10.05
 VCSEL0 seq_csel0 0 pwl(0 0 4n 0 4.05n {vddd} 7n {vddd} 7.05n 0 10n 0 10.05n {vddd} 13n {vddd} 13.05n 0
 + 15n 0 15.05n {vddd} 17n {vddd} 17.05n 0 19n 0 19.05n {vddd} 21n {vddd} 21.05n 0 23n 0 23.05n {vddd} 25n {vddd} 25.05n 0)
 VWE seq_we 0 pwl(0 0 4n 0 4.05n {vddd} 7n {vddd} 7.05n 0 10n 0 10.05n {vddd} 13n {vddd} 13.05n 0)
+VWA seq_wa 0 pwl(0 0 4n 0 4.05n {vddd} 5n {vddd} 5.05n 0 10n 0 10.05n {vddd} 11n {vddd} 11.05n 0)
 VD seq_d 0 pwl(0 0 2n 0 2.05n {vddd} 8n {vddd} 8.05n 0)
 VSAE seq_sae 0 pwl(0 0 16n 0 16.05n {vddd} 17n {vddd} 17.05n 0 20n 0 20.05n {vddd} 21n {vddd} 21.05n 0
 + 24n 0 24.05n {vddd} 25n {vddd} 25.05n 0)
@@ -34,6 +35,8 @@ XBCS3 CSEL3 seq_low VDDD 0 sg13g2_buf_2
 XBWE WE seq_we VDDD 0 sg13g2_buf_2
 XBD D seq_d VDDD 0 sg13g2_buf_2
 XBSAE SAE seq_sae VDDD 0 sg13g2_buf_2
+XBWA WA seq_wa VDDD 0 sg13g2_buf_2
+XBSLEEP SLEEP_N VDDD VDDD 0 sg13g2_buf_2
 XBWL0 wl0_n seq_wl0_n VDDD 0 sg13g2_buf_2
 XBWL1 wl1_n seq_wl1_n VDDD 0 sg13g2_buf_2
 
@@ -44,22 +47,22 @@ CWL0 WL0 0 90f
 CWL1 WL1 0 90f
 
 * column 0, 16 cells, bitline wire 134 um
-XC0 WL0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC1 WL1 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC2 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC3 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC4 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC5 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC6 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC7 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC8 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC9 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC10 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC11 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC12 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC13 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC14 0 BL0 BLB0 VDDA 0 doolatch_bitcell
-XC15 0 BL0 BLB0 VDDA 0 doolatch_bitcell
+XC0 WL0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC1 WL1 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC2 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC3 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC4 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC5 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC6 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC7 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC8 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC9 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC10 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC11 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC12 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC13 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC14 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
+XC15 0 BL0 BLB0 VDDC0 0 0 doolatch_bitcell
 CBL0 BL0 0 27f
 CBLB0 BLB0 0 27f
 CBL1 BL1 0 27f
@@ -87,7 +90,14 @@ CBLB3 BLB3 0 27f
 .ic v(xc14.q)=1 v(xc14.qb)=0
 .ic v(xc15.q)=0 v(xc15.qb)=1
 
-XDP BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 SAE WE D Q VDDA 0 doolatch_datapath
+XDP BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 VDDC0 VDDC1 VDDC2 VDDC3 EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3
++ WA SAE WE SLEEP_N D Q VDDA 0 doolatch_datapath
+
+* column supply wire and n-well of 16 rows
+CVDDC0 VDDC0 0 30f
+CVDDC1 VDDC1 0 30f
+CVDDC2 VDDC2 0 30f
+CVDDC3 VDDC3 0 30f
 
 * output load
 XLQ LQ Q VDDD 0 sg13g2_buf_1
@@ -154,6 +164,12 @@ let zero_dl_mv = 500 * (zero_dl1 + zero_dl0 + abs(zero_dl1 - zero_dl0))
 let zero_bl_mv = 500 * (zero_bl1 + zero_bl0 + abs(zero_bl1 - zero_bl0))
 let zero_static_mv = 500 * (zero_static1 + zero_static0 + abs(zero_static1 - zero_static0))
 print zero_dl_mv zero_bl_mv zero_static_mv
+
+* sense input on the side of the stored 1 just before SAE, the higher of the two reads
+meas tran one_static1 find v(BL0) at=15.95n
+meas tran one_static0 find v(BLB0) at=19.95n
+let one_static_mv = 500 * (one_static1 + one_static0 + abs(one_static1 - one_static0))
+print one_static_mv
 
 wrdata slice_read.txt v(WL0) v(WL1) v(BL0) v(BLB0) v(xdp.dl) v(xdp.dlb) v(SAE) v(Q) v(xdp.xsense.a) v(xdp.xsense.b) v(xdp.xsense.setin) v(xdp.xsense.rstin) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb)
 .endc

@@ -2,8 +2,8 @@ doolatch read static noise margin
 .param vsense=0.1
 
 * open loop: each half drives its own output from the common input
-XQ q in wl blq vdd 0 doolatch_halfcell
-XQB qb in wl blqb vdd 0 doolatch_halfcell
+XQ q in wl blq vdd 0 0 doolatch_halfcell
+XQB qb in wl blqb vdd 0 0 doolatch_halfcell
 
 VDD vdd 0 {vdd}
 VWL wl 0 {vdd}

@@ -1,5 +1,5 @@
 * doolatch sense amplifier: separated flip-flop current-mode sense amplifier, rearranged for a 1.08 V supply
-.subckt doolatch_sense DL DLB SAE Q VDD VSS
+.subckt doolatch_sense DL DLB SAE SLEEP_N Q VDD VSS
 
 * sae buffer
 XBN1 saeb SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one small gate on the sequencer line
@@ -7,9 +7,16 @@ XBP1 saeb SAE VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 XBN2 sael saeb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives 10 um of gate in under 50 ps
 XBP2 sael saeb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XBN2
 
-* input loads, always on: the data lines rest at ground and carry no current in standby
-XN1 DL VDD VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ R_in 6.9 kohm at tt (5.5 to 9.7k), 4.5 um2 for matching
-XN2 DLB VDD VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ as XN1
+* sleep buffer
+XSLN1 sleepb SLEEP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ one small gate on the sequencer line
+XSLP1 sleepb SLEEP_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XSLN1
+XSLN2 awake sleepb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the 9 um2 of input load gate, which only changes at sleep entry and exit
+XSLP2 awake sleepb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XSLN2
+
+* input loads, on while awake: the data lines rest at ground and carry no current in standby.
+* Their gates go low in sleep, because 9 um2 of thin oxide at the full supply tunnels about 70 nA at ff_hot.
+XN1 DL awake VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ R_in 6.9 kohm at tt (5.5 to 9.7k), 4.5 um2 for matching
+XN2 DLB awake VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ as XN1
 
 * separating switches
 XN7 sa sael DL VSS sg13_lv_nmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 40 mV at 150 uA of regeneration current; 1 um2 keeps its mismatch out of the offset

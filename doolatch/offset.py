@@ -77,8 +77,8 @@ def deck(copies, common, header, netlist, bitline_cap="27f"):
             f"IN{index} 0 BLB{index} pwl(0 0 0.2n {{{common} - idiff{index} / 2}})",
             f"CP{index} BL{index} 0 {bitline_cap}",
             f"CN{index} BLB{index} 0 {bitline_cap}",
-            f"X{index} BL{index} LOW LOW LOW BLB{index} LOW LOW LOW LOW HIGH HIGH HIGH HIGH LOW LOW LOW"
-            f" SAE LOW LOW Q{index} VDDA 0 doolatch_datapath",
+            f"X{index} BL{index} LOW LOW LOW BLB{index} LOW LOW LOW HIGH HIGH HIGH HIGH LOW HIGH HIGH HIGH"
+            f" HIGH LOW LOW LOW LOW SAE LOW HIGH LOW Q{index} VDDA 0 doolatch_datapath",
             f"CQ{index} Q{index} 0 10f", ""]
     lines += [".end"]
     return "\n".join(lines) + "\n"

@@ -48,3 +48,18 @@ def logic_level(value, supply, band=0.2):
     if abs(value - supply / 2) < band * supply:
         raise MeasureError(f"level {value:.3f} V is neither 0 nor 1 at a {supply:.2f} V supply")
     return int(value > supply / 2)
+
+
+def flip_time(time, high_node, low_node, start, stop):
+    """Time at which a written cell's new high node first rises through its new low node within [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    rising = crossings(time, np.asarray(high_node, dtype=float) - np.asarray(low_node, dtype=float), 0.0, "rise")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size == 0:
+        raise MeasureError(f"the cell did not flip between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return float(inside[0])
+
+
+def supply_shortfall(time, node, supply, when):
+    """How far a column supply stands below the supply at a given time, in volts (never negative)."""
+    return max(supply - value_at(time, node, when), 0.0)

@@ -33,8 +33,12 @@ def inline(path):
                      if not line.lower().startswith(".include"))
 
 
-def cell_deck(header, netlist, root, stored, supply):
-    """Array alone with every bitline held at ground, read one wordline at a time by operating points."""
+def cell_deck(header, netlist, root, stored, supply, one_level=0.0, zero_level=0.0):
+    """Array alone, read one wordline at a time by operating points.
+
+    Each column's bitline on the side of the stored 1 is held at one_level and the other at
+    zero_level (volts), the levels that the sense inputs take in a read at that corner.
+    """
     lines = ["Doolatch cell currents: every cell of the array read into grounded bitlines",
              f".include {header}", f".include {netlist}",
              inline(root / "cells/doolatch_bitcell.spice"), inline(root / "cells/doolatch_array.spice"),
@@ -45,7 +49,8 @@ def cell_deck(header, netlist, root, stored, supply):
     wordlines = " ".join(f"WL{row}" for row in range(ROWS))
     bitlines = " ".join(f"BL{column}" for column in range(COLUMNS))
     complements = " ".join(f"BLB{column}" for column in range(COLUMNS))
-    lines.append(f"XARRAY {wordlines} {bitlines} {complements} VDDA 0 doolatch_array")
+    supplies = " ".join("VDDA" for _ in range(COLUMNS))
+    lines.append(f"XARRAY {wordlines} {bitlines} {complements} {supplies} 0 0 doolatch_array")
     for row in range(ROWS):
         for column in range(COLUMNS):
             node = f"xarray.xr{row}c{column}"
@@ -54,6 +59,9 @@ def cell_deck(header, netlist, root, stored, supply):
             lines.append(f".nodeset v({node}.q)={high} v({node}.qb)={low}")
     lines += [".control", "set num_threads=1"]
     for row in range(ROWS):
+        for column in range(COLUMNS):
+            high, low = (one_level, zero_level) if stored[row, column] else (zero_level, one_level)
+            lines += [f"alter VBL{column} dc={high:.5f}", f"alter VBLB{column} dc={low:.5f}"]
         lines += [f"alter VWL{row} dc={supply}", "op"]
         for column in range(COLUMNS):
             lines += [f"let bl = i(VBL{column})", f"let blb = i(VBLB{column})",
@@ -127,6 +135,17 @@ def slice_read_deck(header, netlist, root):
     return "\n".join([source[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
+def printed(log, name):
+    """A figure that a deck printed as 'name = value'; a missing or unreadable one raises."""
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise ReadpathError(f"the transistor read printed no {name}")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise ReadpathError(f"the transistor read printed {name} = {found.group(1)!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="read margin of the array against the sense offset")
     parser.add_argument("--copies", type=int, default=32)
@@ -141,11 +160,17 @@ def main(argv=None):
     root = Path.cwd()
 
     try:
+        log = run_ngspice(slice_read_deck(header, netlist, root), folder, "slice_read")
+        headroom = printed(log, "headroom_mv")
+        one_level, zero_level = printed(log, "one_static_mv") / 1000, printed(log, "zero_static_mv") / 1000
+        print(f"read_bitline_mv = {one_level * 1000:.2f}")
+        print(f"read_zero_bitline_mv = {zero_level * 1000:.2f}")
+
         worst, mean = None, []
         first = states()
         for name, stored in (("cells_a", first), ("cells_b", 1 - first)):
-            log = run_ngspice(cell_deck(header, netlist, root, stored, supply), folder, name)
-            currents = differential(*parse_cells(log), stored)
+            deck = cell_deck(header, netlist, root, stored, supply, one_level, zero_level)
+            currents = differential(*parse_cells(run_ngspice(deck, folder, name)), stored)
             mean.append(currents.mean())
             low = currents.min()
             worst = low if worst is None else min(worst, low)
@@ -165,12 +190,7 @@ def main(argv=None):
         print(f"offset_mean_ua = {offset_mean / UA:.4f}")
         print(f"offset_sigma_ua = {sigma / UA:.4f}")
         print(f"margin_ratio = {margin_ratio(worst, sigma):.4f}")
-
-        log = run_ngspice(slice_read_deck(header, netlist, root), folder, "slice_read")
-        found = re.search(r"^headroom_mv\s*=\s*(\S+)", log, re.MULTILINE)
-        if not found:
-            raise ReadpathError("the transistor read printed no headroom")
-        print(f"headroom_mv = {float(found.group(1)):.2f}")
+        print(f"headroom_mv = {headroom:.2f}")
     except (ReadpathError, offset.OffsetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,8 @@ WRITE_CYCLES = 6
 READ_CYCLES = 4
 RESET_CYCLES = 3
 SETTLE_CYCLES = 4
+SLEEP_CYCLES = 4
+WAKE_CYCLES = 3
 SAMPLE_AFTER_NS = 5.8
 ADDRESS_BITS = 6
 DATA_BITS = 4
@@ -54,7 +56,7 @@ def order_for_change(reads, previous):
     return ordered
 
 
-def group(writes, reads, previous, first_word, passes_per_word=2):
+def group(writes, reads, previous, first_word, passes_per_word=2, sleep=False):
     """Write a group of words, then read every word once or twice, each pass ordered so that Q always changes.
 
     A read expects what the array holds once the group's writes are done, so where
@@ -69,6 +71,8 @@ def group(writes, reads, previous, first_word, passes_per_word=2):
     second = order_for_change(first, first[-1][1])
     passes = ((1, first), (2, second)) if passes_per_word == 2 else ((1, first),)
     for pass_number, ordered in passes:
+        if sleep and pass_number == 2:
+            operations.append(("sleep",))
         operations += [("read", addr, word, pass_number, word_id) for addr, word, word_id in ordered]
     return operations, second[-1][1]
 
@@ -107,9 +111,12 @@ def plan(bench, segment=None):
     else:
         raise ValueError(f"unknown bench {bench}")
 
+    # the macro sleeps between the two read passes of its first group, so the second pass
+    # reads back what the cells kept through sleep and wake
     word_count = 0
-    for writes, reads in groups:
-        added, previous = group(writes, reads, previous, word_count, 2 if bench == "macro" else 1)
+    for index, (writes, reads) in enumerate(groups):
+        added, previous = group(writes, reads, previous, word_count, 2 if bench == "macro" else 1,
+                                sleep=bench == "macro" and index == 0)
         operations += added
         word_count += len(reads)
     return operations
@@ -141,6 +148,8 @@ def build(bench, operations, energy_window_ns):
         requests.append((cycle, operation))
         if operation[0] == "write":
             cycle += WRITE_CYCLES
+        elif operation[0] == "sleep":
+            cycle += SLEEP_CYCLES + WAKE_CYCLES
         elif bench == "energy":
             cycle += round(energy_window_ns / PERIOD_NS)
         else:
@@ -152,7 +161,7 @@ def build(bench, operations, energy_window_ns):
     def change_time(request_cycle):
         return (request_cycle - 0.5) * PERIOD_NS
 
-    signals = {"RST_N": [(RESET_CYCLES * PERIOD_NS - 0.5, 1)], "CEN": [], "WEN": []}
+    signals = {"RST_N": [(RESET_CYCLES * PERIOD_NS - 0.5, 1)], "CEN": [], "WEN": [], "SLEEP": []}
     for bit in range(ADDRESS_BITS):
         signals[f"A{bit}"] = []
     for bit in range(DATA_BITS):
@@ -164,6 +173,12 @@ def build(bench, operations, energy_window_ns):
         schedule["window_ns"] = energy_window_ns
     word_ids = set()
     for request_cycle, operation in requests:
+        if operation[0] == "sleep":
+            start = change_time(request_cycle)
+            signals["SLEEP"] += [(start, 1), (start + SLEEP_CYCLES * PERIOD_NS, 0)]
+            schedule.setdefault("sleeps", []).append({"time_ns": request_cycle * PERIOD_NS,
+                                                      "wake_ns": (request_cycle + SLEEP_CYCLES) * PERIOD_NS})
+            continue
         kind, addr, word = operation[:3]
         start = change_time(request_cycle)
         signals["CEN"] += [(start, 1), (start + PERIOD_NS, 0)]

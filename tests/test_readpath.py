@@ -47,3 +47,26 @@ def test_states_are_fixed_and_mixed():
     first = states()
     assert np.array_equal(first, states())
     assert 0 < first.sum() < ROWS * COLUMNS
+
+
+def test_printed_reads_a_figure_and_refuses_missing_or_garbled():
+    from doolatch.readpath import printed
+    log = "reads_ok = 3\none_static_mv = 153.2\nzero_static_mv = 12.5\n"
+    assert printed(log, "one_static_mv") == pytest.approx(153.2)
+    assert printed(log, "zero_static_mv") == pytest.approx(12.5)
+    with pytest.raises(ReadpathError):
+        printed(log, "headroom_mv")
+    with pytest.raises(ReadpathError):
+        printed("headroom_mv = nan-ish\n", "headroom_mv")
+
+
+def test_cell_deck_holds_the_one_side_at_the_read_level(tmp_path):
+    from pathlib import Path
+    from doolatch.readpath import cell_deck
+    root = Path(__file__).resolve().parent.parent
+    stored = np.zeros((ROWS, COLUMNS), dtype=int)
+    stored[0, 3] = 1
+    text = cell_deck("header.inc", "netlist.inc", root, stored, 1.2, one_level=0.15, zero_level=0.01)
+    row0 = text.split("alter VWL0 dc=1.2")[0]
+    assert "alter VBL3 dc=0.15000" in row0 and "alter VBLB3 dc=0.01000" in row0
+    assert "alter VBL2 dc=0.01000" in row0 and "alter VBLB2 dc=0.15000" in row0

@@ -1,0 +1,62 @@
+import numpy as np
+
+from doolatch.measure import MeasureError, word_at
+from doolatch.waves import column
+
+SLICES = 4
+COLUMNS = 16
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a signal over [start, stop], from the trapezoids of its samples."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if not stop > start:
+        raise MeasureError("an average needs a window of positive length")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def block_currents(waves, start, stop):
+    """Mean current of each block from its own supply branch over [start, stop], in amperes.
+
+    The array draws through the column-supply branches between the slices' headers and
+    the array; each slice's own current is its branch less the four columns it feeds.
+    """
+    time = column(waves, "time")
+    columns = [mean_over(time, column(waves, f"i(vcolumn{index})"), start, stop) for index in range(COLUMNS)]
+    blocks = {"array": sum(columns),
+              "rowdec": mean_over(time, column(waves, "i(vrowdec)"), start, stop),
+              "footer": mean_over(time, column(waves, "i(vfooter)"), start, stop)}
+    for index in range(SLICES):
+        branch = mean_over(time, column(waves, f"i(vslice{index})"), start, stop)
+        blocks[f"slice{index}"] = branch - sum(columns[4 * index:4 * index + 4])
+    total = -mean_over(time, column(waves, "i(vvdda)"), start, stop)
+    return blocks, total
+
+
+def settled(time, signal, start, stop, tolerance):
+    """Change of a signal between the two halves of [start, stop]; raises when it moved more than tolerance."""
+    middle = 0.5 * (start + stop)
+    first, second = mean_over(time, signal, start, middle), mean_over(time, signal, middle, stop)
+    if abs(second - first) > tolerance:
+        raise MeasureError(f"not settled: the mean moved by {second - first:.3g} between the halves of the window")
+    return second - first
+
+
+def asleep(waves, when, vdd):
+    """Check the sequencer's sleep state at a time: SLEEP_N low and BUSY high."""
+    time = column(waves, "time")
+    sleep_n = float(np.interp(when, time, column(waves, "v(sleep_n)")))
+    busy = float(np.interp(when, time, column(waves, "v(busy)")))
+    if sleep_n > 0.2 * vdd or busy < 0.8 * vdd:
+        raise MeasureError(f"not in sleep at {when * 1e9:.1f} ns: SLEEP_N {sleep_n:.3f} V, BUSY {busy:.3f} V")
+
+
+def read_word(waves, when, vdd):
+    time = column(waves, "time")
+    bits = [column(waves, f"v(q{bit})") for bit in range(4)]
+    return word_at(time, bits, when, vdd)

@@ -8,15 +8,15 @@ Doolatch standby testbench: whole macro, one write and one read, then sleep with
 * KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
 .option method=gear reltol=1e-3 klu
 
-* supplies, one branch a block
-VVDDA VDDA 0 {vdd}
+* supplies: VDDA is one source a block, because 0 V sense sources in series with the
+* supply made every operating-point method fail
 VVDDD VDDD 0 {vddd}
-VROWDEC VDDA VDDA_ROWDEC 0
-VFOOTER VDDA VDDA_FOOTER 0
-VSLICE0 VDDA VDDA_SLICE0 0
-VSLICE1 VDDA VDDA_SLICE1 0
-VSLICE2 VDDA VDDA_SLICE2 0
-VSLICE3 VDDA VDDA_SLICE3 0
+VROWDEC VDDA_ROWDEC 0 {vdd}
+VFOOTER VDDA_FOOTER 0 {vdd}
+VSLICE0 VDDA_SLICE0 0 {vdd}
+VSLICE1 VDDA_SLICE1 0 {vdd}
+VSLICE2 VDDA_SLICE2 0 {vdd}
+VSLICE3 VDDA_SLICE3 0 {vdd}
 
 * column supplies from the slice headers into the array
 VCOLUMN0 VDDC_SLICE0 VDDC0 0
@@ -99,13 +99,13 @@ CQ3 Q3 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vvdda) i(vrowdec) i(vfooter)
+save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
 * Steps of up to 1 ns: the sleep rail takes hundreds of ns to rise to its clamp level through
 * the array's leakage, while the access before it only needs its edges resolved.
 tran 10p 1000n 0 1n
-wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vvdda) i(vrowdec) i(vfooter)
+wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
 .endc

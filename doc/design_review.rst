@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of the macro was reviewed against the specification before design work
-began, and a second reading of the plan added cases S1 to S4. Each finding below
+began, and a second reading of the plan added cases S1 to S4. After the first build,
+its waveforms and the revised plan (write assist, sleep mode, drawn slice) added
+cases R15 to R24. Each finding below
 gives the failing case, its severity, the fix taken (or the reason for none) and
 the testbench or recorded run that covers it. Rows named here are rows of the
 signoff configuration; a row that is not met yet stands in ``signoff/pending``.
@@ -142,4 +144,76 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        column stays clamped through its equaliser whenever CSEL is off. A later cut must
        turn the column's equaliser on with it.
      - read_swing at every corner.
-
+   * - R15
+     - The clock could stop only in the awake idle state, which drew 4183 nA at ff_hot.
+     - serious
+     - The clock may stop only in sleep, BUSY stays high in sleep without the clock
+       needing to run, and the datasheet states that the awake idle state is no
+       standby state.
+     - standby_leakage, measured in sleep after a write and a read with the clock
+       stopped; the sequencer self-check stops the clock high and low in sleep.
+   * - R16
+     - At 5 to 7 CPU-s for each simulated ns of a whole-macro testbench the CI run
+       needed at least 107 minutes on two cores.
+     - serious
+     - Every testbench budgeted as simulated time, sleep and wake inside the existing
+       macro deck, faults aimed at the shortest testbench. The macro deck cannot reach
+       the planned 163 ns, because its 16 writes of 6 cycles and 32 reads of 4 cycles
+       alone take 224 ns.
+     - the measured CI run in the README; the budget stays on the pending list
+       (cpu_budget).
+   * - R17
+     - The model and the transistor read of readpath use different sequencer delays.
+     - serious
+     - Built with the model: the transistor read will run the synthesised netlist.
+     - model_access (pending, with the model).
+   * - R18
+     - With WE and WA from edge 2 to edge 3 the assist overlapped the full lift of the
+       data line by about 0.4 ns at ss_cold.
+     - serious
+     - WE, CSEL and WA rise with WLEN at edge 1 and WA falls at edge 3. The write
+       testbench prints each cell's crossing against the fall of WA (0.9 to 1.2 ns
+       before it at every corner).
+     - write_flip at every corner over 16 samples.
+   * - R19
+     - The read energy budget left out 0.7 pJ of decoder charge and the 21 uA of the
+       half-selected cells.
+     - serious
+     - The budget uses the measured figures; the read energy must keep 10 % of margin
+       with the assist and sleep devices in.
+     - read_energy.
+   * - R20
+     - Writes failed by a ratio fight: the 0 node rose only to about 0.5 V, and the 1
+       node fell from 1.32 to 0.96 V in 2.25 ns before the cell returned.
+     - serious
+     - Column-supply write assist (note "Column-supply write assist").
+     - write_flip.
+   * - R21
+     - The write testbench started every cell metastable, so about half of the first
+       writes flipped nothing.
+     - serious
+     - Every written cell starts from the state opposite to its first write, so all 8
+       writes of each sample flip; the other 60 cells start in a checkerboard and must
+       keep it.
+     - write_flip; the write post script fails a run in which a cell that was not
+       written changed.
+   * - R22
+     - The margin's cell current was taken with the bitlines held at 0 V.
+     - serious
+     - readpath first runs its transistor read, takes the sense input levels on both
+       sides just before SAE, and holds the bitlines of the cell deck at those levels.
+     - read_margin; readpath prints read_bitline_mv.
+   * - R23
+     - readpath gave a mean offset of -0.52 uA against a sigma of 0.49 uA at ss_cold.
+     - minor
+     - Rerun at ss_cold, sample seed 1, outside CI: the mean was -0.05 uA with the
+       write data low and -0.02 uA with it high, against a sigma of 0.65 uA over 32
+       copies (standard error 0.11 uA), so no circuit asymmetry was found. The offset
+       mean and sigma are printed by every readpath run.
+     - read_margin.
+   * - R24
+     - The slices and the rest of the periphery drew about 780 nA at ff_hot.
+     - serious
+     - The sense input loads lose their gate voltage in sleep, and the standby
+       testbench prints each block's current from its own supply branch.
+     - standby_leakage and its split in the datasheet.

@@ -23,18 +23,22 @@ def mean_over(time, signal, start, stop):
 def block_currents(waves, start, stop):
     """Mean current of each block from its own supply branch over [start, stop], in amperes.
 
-    The array draws through the column-supply branches between the slices' headers and
-    the array; each slice's own current is its branch less the four columns it feeds.
+    Each block has its own supply source, whose branch current is negative while it
+    delivers. The array draws through the column-supply branches between the slices'
+    headers and the array, so each slice's own current is its supply less the four
+    columns it feeds. The total is the sum of the supplies.
     """
     time = column(waves, "time")
-    columns = [mean_over(time, column(waves, f"i(vcolumn{index})"), start, stop) for index in range(COLUMNS)]
-    blocks = {"array": sum(columns),
-              "rowdec": mean_over(time, column(waves, "i(vrowdec)"), start, stop),
-              "footer": mean_over(time, column(waves, "i(vfooter)"), start, stop)}
-    for index in range(SLICES):
-        branch = mean_over(time, column(waves, f"i(vslice{index})"), start, stop)
-        blocks[f"slice{index}"] = branch - sum(columns[4 * index:4 * index + 4])
-    total = -mean_over(time, column(waves, "i(vvdda)"), start, stop)
+
+    def drawn(name):
+        return -mean_over(time, column(waves, f"i({name})"), start, stop)
+
+    columns = [-drawn(f"vcolumn{index}") for index in range(COLUMNS)]
+    blocks = {"array": sum(columns), "rowdec": drawn("vrowdec"), "footer": drawn("vfooter")}
+    supplies = [drawn(f"vslice{index}") for index in range(SLICES)]
+    for index, supply in enumerate(supplies):
+        blocks[f"slice{index}"] = supply - sum(columns[4 * index:4 * index + 4])
+    total = blocks["rowdec"] + blocks["footer"] + sum(supplies)
     return blocks, total
 
 

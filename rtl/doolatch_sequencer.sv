@@ -1,17 +1,20 @@
 `timescale 1ns / 1ps
 
 module doolatch_sequencer #(
-  parameter int SETUP_CYCLES   = 1,  // capture to wordline on
-  parameter int SENSE_CYCLES   = 1,  // read: wordline on to sense enable
-  parameter int HOLD_CYCLES    = 1,  // read: sense enable to close
-  parameter int CLAMP_CYCLES   = 1,  // write: wordline on to write enable
-  parameter int DRIVE_CYCLES   = 2,  // write: write enable to wordline off
-  parameter int RELEASE_CYCLES = 1   // write: wordline off to column release
+  parameter int SETUP_CYCLES    = 1,  // capture to wordline on
+  parameter int SENSE_CYCLES    = 1,  // read: wordline on to sense enable
+  parameter int HOLD_CYCLES     = 1,  // read: sense enable to close
+  parameter int CLAMP_CYCLES    = 0,  // write: wordline on to write enable and assist
+  parameter int ASSIST_CYCLES   = 2,  // write: write enable to end of assist
+  parameter int RECOVERY_CYCLES = 1,  // write: end of assist to wordline off
+  parameter int RELEASE_CYCLES  = 1,  // write: wordline off to column release
+  parameter int WAKE_CYCLES     = 2   // wake edge to busy low
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cen,
   input  logic       wen,
+  input  logic       sleep,
   input  logic [5:0] a,
   input  logic [3:0] d,
   output logic       busy,
@@ -20,16 +23,19 @@ module doolatch_sequencer #(
   output logic [3:0] eq,
   output logic [3:0] csel,
   output logic       we,
+  output logic       wa,
   output logic       sae,
+  output logic       sleep_n,
   output logic [3:0] data
 );
 
   // edges after the capture edge
-  localparam int READ_SENSE  = SETUP_CYCLES + SENSE_CYCLES;
-  localparam int READ_END    = READ_SENSE + HOLD_CYCLES;
-  localparam int WRITE_DRIVE = SETUP_CYCLES + CLAMP_CYCLES;
-  localparam int WRITE_CLOSE = WRITE_DRIVE + DRIVE_CYCLES;
-  localparam int WRITE_END   = WRITE_CLOSE + RELEASE_CYCLES;
+  localparam int READ_SENSE   = SETUP_CYCLES + SENSE_CYCLES;
+  localparam int READ_END     = READ_SENSE + HOLD_CYCLES;
+  localparam int WRITE_DRIVE  = SETUP_CYCLES + CLAMP_CYCLES;
+  localparam int WRITE_ASSIST = WRITE_DRIVE + ASSIST_CYCLES;
+  localparam int WRITE_CLOSE  = WRITE_ASSIST + RECOVERY_CYCLES;
+  localparam int WRITE_END    = WRITE_CLOSE + RELEASE_CYCLES;
 
   logic clock;
   logic reset_n;
@@ -52,30 +58,55 @@ module doolatch_sequencer #(
 
   // one-hot phase state
   // A read or write token enters its chain at the capture edge and moves one
-  // place per edge, so the chain also records WEN for the whole access.
+  // place per edge, so the chain also records WEN for the whole access. The
+  // token vectors put the request of the capture edge in front of each chain.
+  // SLEEP is looked at only on an idle edge, and a request on that edge wins.
+  // The wake token joins the write chain WAKE_CYCLES places before its end,
+  // past every set term, so that it only clears windows that are already
+  // closed and then returns the state to idle.
+  localparam int WAKE_ENTRY = WRITE_END - WAKE_CYCLES;
+
+  if (WAKE_CYCLES < 1 || WAKE_ENTRY < WRITE_DRIVE)
+    $error("WAKE_CYCLES must be 1 to ASSIST_CYCLES + RECOVERY_CYCLES + RELEASE_CYCLES");
+
   logic                 idle;
   logic                 ready;
+  logic                 asleep;
   logic [READ_END-1:0]  read_phase;
   logic [WRITE_END-1:0] write_phase;
+  logic [READ_END:0]    read_token;
+  logic [WRITE_END:0]   write_token;
   logic                 accept;
+  logic                 wake;
   logic                 idle_next;
+  logic                 asleep_next;
+  (* keep *) logic      enter_n;
+  (* keep *) logic      stay_n;
 
-  assign accept    = ready & cen;
-  assign idle_next = (idle & ~accept) | read_phase[READ_END-1] | write_phase[WRITE_END-1];
+  assign accept      = ready & cen;
+  assign read_token  = {read_phase, accept & ~wen};
+  assign write_token = {write_phase, accept & wen};
+  assign enter_n     = ~(ready & sleep & ~cen);
+  assign stay_n      = ~(asleep & sleep);
+  assign asleep_next = ~(enter_n & stay_n);
+  assign wake        = asleep & ~sleep;
+  assign idle_next   = (idle & ~(ready & (cen | sleep))) | read_phase[READ_END-1] | write_phase[WRITE_END-1];
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       idle        <= 1'b1;
       ready       <= 1'b0;
       busy        <= 1'b1;
+      asleep      <= 1'b0;
       read_phase  <= '0;
       write_phase <= '0;
     end else begin
       idle        <= idle_next;
       ready       <= idle_next;
       busy        <= ~idle_next;
-      read_phase  <= {read_phase[READ_END-2:0], accept & ~wen};
-      write_phase <= {write_phase[WRITE_END-2:0], accept & wen};
+      asleep      <= asleep_next;
+      read_phase  <= read_token[READ_END-1:0];
+      write_phase <= write_token[WRITE_END-1:0] | (WRITE_END'(wake) << WAKE_ENTRY);
     end
 
   // capture bank
@@ -105,53 +136,68 @@ module doolatch_sequencer #(
   // register's input is then two gates deep, which the 1 ns cycle needs at ss
   // and -40 C. The copy registers carry the held value, so the output
   // registers drive only their ports.
-  (* keep *) logic wordline_set;
-  (* keep *) logic column_set;
-  logic       wordline_close, column_close;
-  logic       wordline_copy, sense_copy, write_copy;
+  // The column window has its own start register and an active-low keep
+  // register, so that column_off is one AOI of registers and EQ can take the
+  // sleep terms in its second gate.
+  (* keep *) logic       wordline_set;
+  (* keep *) logic [3:0] column_off;
+  logic       wordline_close;
+  logic       column_start, column_keep;
+  logic       wordline_copy, sense_copy, write_copy, assist_copy;
   logic [3:0] column_copy;
-  logic       wordline_next, sense_next, write_next;
-  logic [3:0] column_next;
+  logic       wordline_next, sense_next, write_next, assist_next;
 
   assign wordline_set = read_phase[SETUP_CYCLES-1] | write_phase[SETUP_CYCLES-1];
-  assign column_set   = read_phase[SETUP_CYCLES-1] | write_phase[WRITE_DRIVE-1];
 
   assign wordline_next = wordline_set | (wordline_copy & ~wordline_close);
   assign sense_next    = read_phase[READ_SENSE-1] | (sense_copy & ~read_phase[READ_END-1]);
   assign write_next    = write_phase[WRITE_DRIVE-1] | (write_copy & ~write_phase[WRITE_END-1]);
-  assign column_next   = ({4{column_set}} & select) | (column_copy & ~{4{column_close}});
+  assign assist_next   = write_phase[WRITE_DRIVE-1] | (assist_copy & ~write_phase[WRITE_ASSIST-1]);
+  assign column_off    = ~(({4{column_start}} & select) | (column_copy & {4{column_keep}}));
 
+  // column_keep resets low, so that it needs no inverted register. The copies
+  // that it gates are cleared by reset as well.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       wordline_close <= 1'b0;
-      column_close   <= 1'b0;
+      column_start   <= 1'b0;
+      column_keep    <= 1'b0;
       wordline_copy  <= 1'b0;
       sense_copy     <= 1'b0;
       write_copy     <= 1'b0;
+      assist_copy    <= 1'b0;
       column_copy    <= 4'b0000;
     end else begin
       wordline_close <= read_phase[READ_END-2] | write_phase[WRITE_CLOSE-2];
-      column_close   <= read_phase[READ_END-2] | write_phase[WRITE_END-2];
+      column_start   <= read_token[SETUP_CYCLES-1] | write_token[WRITE_DRIVE-1];
+      column_keep    <= ~(read_phase[READ_END-2] | write_phase[WRITE_END-2]);
       wordline_copy  <= wordline_next;
       sense_copy     <= sense_next;
       write_copy     <= write_next;
-      column_copy    <= column_next;
+      assist_copy    <= assist_next;
+      column_copy    <= ~column_off;
     end
 
   // registered outputs
+  // No access is in flight on the edges that enter or leave sleep, so the
+  // sleep terms of EQ never meet an open column.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      wlen <= 1'b0;
-      sae  <= 1'b0;
-      we   <= 1'b0;
-      csel <= 4'b0000;
-      eq   <= 4'b1111;
+      wlen    <= 1'b0;
+      sae     <= 1'b0;
+      we      <= 1'b0;
+      wa      <= 1'b0;
+      csel    <= 4'b0000;
+      eq      <= 4'b1111;
+      sleep_n <= 1'b1;
     end else begin
-      wlen <= wordline_next;
-      sae  <= sense_next;
-      we   <= write_next;
-      csel <= column_next;
-      eq   <= ~column_next;
+      wlen    <= wordline_next;
+      sae     <= sense_next;
+      we      <= write_next;
+      wa      <= assist_next;
+      csel    <= ~column_off;
+      eq      <= column_off & {4{enter_n & stay_n}};
+      sleep_n <= ~asleep_next;
     end
 
 endmodule

@@ -2,8 +2,8 @@ PDK_ROOT ?= /opt/pdk
 KIT_STDCELL_SPICE ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQUENCER_RTL := rtl/doolatch_cells.sv rtl/doolatch_sequencer.sv
-SEQUENCER_PORTS := CLK RST_N CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY ROW0 ROW1 ROW2 ROW3 WLEN \
-  EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE SAE DATA0 DATA1 DATA2 DATA3
+SEQUENCER_PORTS := CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY ROW0 ROW1 ROW2 ROW3 WLEN \
+  EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N DATA0 DATA1 DATA2 DATA3
 
 .PHONY: sequencer sequencer-selfcheck
 
@@ -53,7 +53,15 @@ build/sequencer_tb.vvp: rtl/tb/sequencer_tb.sv $(SEQUENCER_RTL)
 build/sequencer_tb_long.vvp: rtl/tb/sequencer_tb.sv $(SEQUENCER_RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s sequencer_tb -P sequencer_tb.SETUP=2 -P sequencer_tb.SENSE=2 -P sequencer_tb.HOLD=2 \
-	  -P sequencer_tb.CLAMP=2 -P sequencer_tb.DRIVE=3 -P sequencer_tb.RELEASE=2 $(SEQUENCER_RTL) rtl/tb/sequencer_tb.sv
+	  -P sequencer_tb.CLAMP=1 -P sequencer_tb.ASSIST=3 -P sequencer_tb.RECOVERY=2 -P sequencer_tb.RELEASE=2 \
+	  -P sequencer_tb.WAKE=3 $(SEQUENCER_RTL) rtl/tb/sequencer_tb.sv
+
+# the write one cycle longer with the column clamped while the wordline
+# rises, and a one-cycle wake
+build/sequencer_tb_late.vvp: rtl/tb/sequencer_tb.sv $(SEQUENCER_RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ -s sequencer_tb -P sequencer_tb.CLAMP=1 -P sequencer_tb.WAKE=1 \
+	  $(SEQUENCER_RTL) rtl/tb/sequencer_tb.sv
 
 # the synthesised netlist on the kit's Verilog models, whose specify blocks
 # Icarus cannot read
@@ -62,10 +70,12 @@ build/sequencer_tb_gate.vvp: rtl/tb/sequencer_tb.sv build/doolatch_sequencer.v
 	iverilog -g2012 -gno-specify -DGATE_LEVEL -o $@ -s sequencer_tb $(SEQUENCER_KIT_VERILOG)/sg13g2_udp.v \
 	  $(SEQUENCER_KIT_VERILOG)/sg13g2_stdcell.v build/doolatch_sequencer.v rtl/tb/sequencer_tb.sv 2> build/sequencer_tb_gate.iverilog.log
 
-sequencer-selfcheck: build/sequencer_tb.vvp build/sequencer_tb_long.vvp build/sequencer_tb_gate.vvp
+sequencer-selfcheck: build/sequencer_tb.vvp build/sequencer_tb_long.vvp build/sequencer_tb_late.vvp build/sequencer_tb_gate.vvp
 	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
 	grep -qx PASS build/sequencer_tb.log
 	vvp -n build/sequencer_tb_long.vvp | tee build/sequencer_tb_long.log
 	grep -qx PASS build/sequencer_tb_long.log
+	vvp -n build/sequencer_tb_late.vvp | tee build/sequencer_tb_late.log
+	grep -qx PASS build/sequencer_tb_late.log
 	vvp -n build/sequencer_tb_gate.vvp | tee build/sequencer_tb_gate.log
 	grep -qx PASS build/sequencer_tb_gate.log

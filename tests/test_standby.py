@@ -8,14 +8,13 @@ from doolatch.standby import block_currents, mean_over, settled
 def supplies(time, array_columns, slice_own, rowdec, footer):
     """Waves of the standby testbench's branches with constant currents per block."""
     ones = np.ones_like(time)
-    waves = {"time": time, "i(vrowdec)": rowdec * ones, "i(vfooter)": footer * ones}
+    waves = {"time": time, "i(vrowdec)": -rowdec * ones, "i(vfooter)": -footer * ones}
     for index in range(16):
         waves[f"i(vcolumn{index})"] = array_columns[index] * ones
     for index in range(4):
         fed = sum(array_columns[4 * index:4 * index + 4])
-        waves[f"i(vslice{index})"] = (slice_own[index] + fed) * ones
+        waves[f"i(vslice{index})"] = -(slice_own[index] + fed) * ones
     total = sum(array_columns) + sum(slice_own) + rowdec + footer
-    waves["i(vvdda)"] = -total * ones
     return waves, total
 
 

@@ -9,22 +9,22 @@
 * the file into the run folder because ngspice lowers the case of sim_args.
 .include build/kit_stdcells.spice
 
-.subckt doolatch_sequencer_cosim CLK RST_N CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY ROW0 ROW1 ROW2 ROW3 WLEN
-+ EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE SAE DATA0 DATA1 DATA2 DATA3 VDD VSS
+.subckt doolatch_sequencer_cosim CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY ROW0 ROW1 ROW2 ROW3 WLEN
++ EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N DATA0 DATA1 DATA2 DATA3 VDD VSS
 
-ASAMPLE [CLK RST_N CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3]
-+ [clk_d rst_n_d cen_d wen_d a0_d a1_d a2_d a3_d a4_d a5_d d0_d d1_d d2_d d3_d] sequencer_input
+ASAMPLE [CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3]
++ [clk_d rst_n_d cen_d wen_d sleep_d a0_d a1_d a2_d a3_d a4_d a5_d d0_d d1_d d2_d d3_d] sequencer_input
 .model sequencer_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
-ARTL [clk_d rst_n_d cen_d wen_d a0_d a1_d a2_d a3_d a4_d a5_d d0_d d1_d d2_d d3_d]
-+ [busy_d row0_d row1_d row2_d row3_d wlen_d eq0_d eq1_d eq2_d eq3_d csel0_d csel1_d csel2_d csel3_d we_d sae_d
-+ data0_d data1_d data2_d data3_d] sequencer_rtl
+ARTL [clk_d rst_n_d cen_d wen_d sleep_d a0_d a1_d a2_d a3_d a4_d a5_d d0_d d1_d d2_d d3_d]
++ [busy_d row0_d row1_d row2_d row3_d wlen_d eq0_d eq1_d eq2_d eq3_d csel0_d csel1_d csel2_d csel3_d we_d wa_d sae_d
++ sleep_n_d data0_d data1_d data2_d data3_d] sequencer_rtl
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"] delay=1p
 
-ADRIVE [busy_d row0_d row1_d row2_d row3_d wlen_d eq0_d eq1_d eq2_d eq3_d csel0_d csel1_d csel2_d csel3_d we_d sae_d
-+ data0_d data1_d data2_d data3_d]
-+ [busy_a row0_a row1_a row2_a row3_a wlen_a eq0_a eq1_a eq2_a eq3_a csel0_a csel1_a csel2_a csel3_a we_a sae_a
-+ data0_a data1_a data2_a data3_a] sequencer_output
+ADRIVE [busy_d row0_d row1_d row2_d row3_d wlen_d eq0_d eq1_d eq2_d eq3_d csel0_d csel1_d csel2_d csel3_d we_d wa_d sae_d
++ sleep_n_d data0_d data1_d data2_d data3_d]
++ [busy_a row0_a row1_a row2_a row3_a wlen_a eq0_a eq1_a eq2_a eq3_a csel0_a csel1_a csel2_a csel3_a we_a wa_a sae_a
++ sleep_n_a data0_a data1_a data2_a data3_a] sequencer_output
 .model sequencer_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p
 
 * output buffers
@@ -43,7 +43,9 @@ XCSEL1 CSEL1 csel1_a VDD VSS sg13g2_buf_2
 XCSEL2 CSEL2 csel2_a VDD VSS sg13g2_buf_2
 XCSEL3 CSEL3 csel3_a VDD VSS sg13g2_buf_2
 XWE WE we_a VDD VSS sg13g2_buf_2
+XWA WA wa_a VDD VSS sg13g2_buf_2
 XSAE SAE sae_a VDD VSS sg13g2_buf_2
+XSLEEP_N SLEEP_N sleep_n_a VDD VSS sg13g2_buf_2
 XDATA0 DATA0 data0_a VDD VSS sg13g2_buf_2
 XDATA1 DATA1 data1_a VDD VSS sg13g2_buf_2
 XDATA2 DATA2 data2_a VDD VSS sg13g2_buf_2

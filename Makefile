@@ -3,8 +3,9 @@ PYTHON_BASE ?= /usr/bin/python3
 PYTHON := .venv/bin/python
 KIT_STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SIGNOFF_CONFIG := signoff/doolatch.toml
+DATAPATH_CONFIG := signoff/datapath.toml
 
-.PHONY: all setup venv netlists generated test signoff pattern check clean
+.PHONY: all setup venv netlists generated test signoff pattern check clean layout
 
 all: netlists
 
@@ -39,16 +40,28 @@ generated: venv
 
 netlists: build/kit_stdcells.spice sequencer
 
+layout: build/layout/doolatch_datapath.gds
+
+build/layout/doolatch_datapath.gds: layout/datapath.py venv
+	$(PYTHON) layout/datapath.py $@
+
 test: setup sequencer-selfcheck
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
-	signoff run $(SIGNOFF_CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# both configurations run even when the first fails, and both verdicts are printed
+signoff: setup netlists layout
+	status=0; \
+	signoff run $(SIGNOFF_CONFIG) || status=1; \
+	signoff run $(DATAPATH_CONFIG) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
-pattern: setup netlists
+pattern: setup netlists layout
 	signoff sim $(SIGNOFF_CONFIG) pattern --corner tt
+
+.PHONY: crossings
+crossings: setup netlists layout
+	$(PYTHON) scripts/crossings.py
 
 check: setup generated netlists test signoff
 

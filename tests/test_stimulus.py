@@ -14,6 +14,8 @@ def replay(operations, initial=()):
     held = dict(initial)
     misses = []
     for operation in operations:
+        if operation[0] == "sleep":
+            continue
         kind, addr, word = operation[:3]
         if kind == "write":
             held[addr] = word
@@ -40,3 +42,16 @@ def test_address_unique_pass_reads_twenty_words_with_q_changing():
     assert len({op[4] for op in reads}) == 20
     words = [op[2] for op in gen.plan("pattern", 2) if op[0] in ("read", "primer")]
     assert all(a != b for a, b in zip(words, words[1:]))
+
+
+def test_macro_sleeps_once_between_the_two_read_passes():
+    operations = gen.plan("macro")
+    sleeps = [index for index, operation in enumerate(operations) if operation[0] == "sleep"]
+    assert len(sleeps) == 1
+    before, after = operations[sleeps[0] - 1], operations[sleeps[0] + 1]
+    assert before[0] == after[0] == "read" and (before[3], after[3]) == (1, 2)
+    _, schedule = gen.build("macro", operations, 50.0)
+    sleep = schedule["sleeps"][0]
+    assert sleep["wake_ns"] - sleep["time_ns"] == gen.SLEEP_CYCLES * gen.PERIOD_NS
+    later = [read["time_ns"] for read in schedule["reads"] if read["time_ns"] > sleep["time_ns"]]
+    assert min(later) == sleep["wake_ns"] + gen.WAKE_CYCLES * gen.PERIOD_NS

@@ -1,0 +1,732 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+GRID = 0.005
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+GATE_TO_CONTACT = 0.11
+ACTIV_OVER_CONTACT = 0.07
+DIFFUSION = 0.38
+END_DIFFUSION = 0.34
+ENDCAP = 0.18
+STRIP = 0.22
+WIRE = 0.22
+VIA = 0.19
+PAD = 0.31
+WIDTH = 15.2
+
+cell = gdstk.Cell("doolatch_datapath")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def box(layer, x, y, width, height):
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def hwire(layer, x0, x1, y, width=WIRE):
+    x0, x1 = sorted((x0, x1))
+    rect(layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def vwire(layer, x, y0, y1, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    rect(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+
+def contacts(x0, y0, x1, y1):
+    # contact array centred in a rectangle that already holds the enclosures
+    columns = max(1, int((x1 - x0 - CONTACT) / CONTACT_PITCH + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH + 1e-6) + 1)
+    xs = (x0 + x1) / 2 - (columns - 1) * CONTACT_PITCH / 2
+    ys = (y0 + y1) / 2 - (rows - 1) * CONTACT_PITCH / 2
+    for i in range(columns):
+        for j in range(rows):
+            box(CONT, xs + i * CONTACT_PITCH, ys + j * CONTACT_PITCH, CONTACT, CONTACT)
+
+
+VIA_LAYERS = {1: (METAL1, VIA1, METAL2), 2: (METAL2, VIA2, METAL3), 3: (METAL3, VIA3, METAL4)}
+METALS = [METAL1, METAL2, METAL3, METAL4]
+PAD_SHAPES = {"h": (0.29, WIRE), "v": (WIRE, 0.29), "s": (PAD, PAD), "b": (0.39, 0.39), "w": (0.66, WIRE), "t": (WIRE, 0.66), "n": None}
+
+
+def via(x, y, low, high, pads=None):
+    # via stack from metal `low` to `high`; pads gives each metal's landing, odd metals wide, even tall
+    metals = range(low, high + 1)
+    if pads is None:
+        pads = "".join("h" if level % 2 else "v" for level in metals)
+    for level, shape in zip(metals, pads):
+        size = PAD_SHAPES[shape]
+        if size:
+            box(METALS[level - 1], x, y, *size)
+    for level in range(low, high):
+        box(VIA_LAYERS[level][1], x, y, VIA, VIA)
+
+
+def tap(x0, y0, x1, y1, substrate):
+    # diffusion tie under a rail; substrate ties carry pSD
+    rect(ACTIV, x0, y0, x1, y1)
+    contacts(x0 + ACTIV_OVER_CONTACT, y0 + ACTIV_OVER_CONTACT, x1 - ACTIV_OVER_CONTACT, y1 - ACTIV_OVER_CONTACT)
+    if substrate:
+        rect(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+
+
+class Mos:
+    """Vertical-gate transistor: strip k sits left of gate k, strips in `bare` get no contacts."""
+
+    def __init__(self, x, y, w, l, nf=1, pmos=False, bare=()):
+        lengths = list(l) if isinstance(l, (list, tuple)) else [l] * nf
+        self.x, self.y, self.w, self.lengths = x, y, w, lengths
+        self.strips, self.gates = [], []
+        edge = x + END_DIFFUSION
+        self.strips.append(edge - DIFFUSION / 2)
+        for length in lengths:
+            self.gates.append(edge + length / 2)
+            edge += length
+            self.strips.append(edge + DIFFUSION / 2)
+            edge += DIFFUSION
+        self.right = edge - DIFFUSION + END_DIFFUSION
+        self.top = y + w
+        self.middle = y + w / 2
+        rect(ACTIV, x, y, self.right, self.top)
+        for gate, length in zip(self.gates, lengths):
+            rect(POLY, gate - length / 2, y - ENDCAP, gate + length / 2, self.top + ENDCAP)
+        count = max(1, int((w - 2 * ACTIV_OVER_CONTACT - CONTACT) / CONTACT_PITCH + 1e-6) + 1)
+        self.span = (count - 1) * CONTACT_PITCH + CONTACT + 0.1
+        for k, strip in enumerate(self.strips):
+            if k in bare:
+                continue
+            contacts(strip - CONTACT / 2, y + ACTIV_OVER_CONTACT, strip + CONTACT / 2, self.top - ACTIV_OVER_CONTACT)
+            rect(METAL1, strip - STRIP / 2, self.middle - self.span / 2, strip + STRIP / 2, self.middle + self.span / 2)
+        if pmos:
+            rect(PSD, x - 0.3, y - 0.3, self.right + 0.3, self.top + 0.3)
+
+    def gate_contact(self, k, y, offset=0.0):
+        # poly from gate k out to a contacted pad at height y
+        gate, length = self.gates[k], self.lengths[k]
+        edge = self.top if y > self.top else self.y
+        xc = gate + offset
+        rect(POLY, gate - length / 2, edge, gate + length / 2, y)
+        rect(POLY, min(gate - length / 2, xc - 0.15), y - 0.15, max(gate + length / 2, xc + 0.15), y + 0.15)
+        box(CONT, xc, y, CONTACT, CONTACT)
+        box(METAL1, xc, y, PAD, PAD)
+        return xc
+
+    def gate_bar(self, ks, y):
+        # poly bar joining gates ks at height y
+        edge = self.top if y > self.top else self.y
+        xs = [self.gates[k] for k in ks]
+        for k in ks:
+            rect(POLY, self.gates[k] - self.lengths[k] / 2, edge, self.gates[k] + self.lengths[k] / 2, y)
+        rect(POLY, min(xs) - self.lengths[ks[0]] / 2, y - 0.15, max(xs) + self.lengths[ks[-1]] / 2, y + 0.15)
+
+    def strip_to(self, k, y):
+        # metal1 from strip k to height y (a rail or a pad level)
+        vwire(METAL1, self.strips[k], self.middle, y)
+
+
+class Row:
+    """Device row: VSS rail and substrate tie below, n-well with VDD rail and well tie above."""
+
+    def __init__(self, y, wn, wp, x0=0.0, x1=None, gap=1.1, below=0.48, above=0.48, nmos=True, pmos=True):
+        x1 = WIDTH if x1 is None else x1
+        self.x0, self.x1 = x0, x1
+        self.has_pmos = pmos
+        self.vss = y
+        self.nb = y + below
+        self.nt = self.nb + wn
+        self.pad = self.nt + 0.36
+        self.jog = self.pad + 0.45
+        self.pb = self.nt + gap
+        self.pt = self.pb + wp
+        self.vdd = self.pt + above
+        if nmos:
+            rect(METAL1, x0, y - 0.22, x1, y + 0.22)
+            tap(x0 + 0.1, y - 0.15, x1 - 0.1, y + 0.15, True)
+        if pmos:
+            rect(METAL1, x0, self.vdd - 0.22, x1, self.vdd + 0.22)
+            tap(x0 + 0.3, self.vdd - 0.15, x1 - 0.3, self.vdd + 0.15, False)
+            rect(NWELL, x0, self.pb - 0.31, x1, self.vdd + 0.39)
+            self.top = self.vdd + 0.39
+        else:
+            self.top = self.nt + 0.5
+
+    def nmos(self, x, w, l=0.13, nf=1, bare=()):
+        return Mos(x, self.nb, w, l, nf, bare=bare)
+
+    def pmos(self, x, w, l=0.13, nf=1, bare=()):
+        return Mos(x, self.pt - w, w, l, nf, pmos=True, bare=bare)
+
+    def inverter(self, x, wn, wp, mirror=False):
+        # returns (input pad x, output strip x); the output runs through the gap on metal1
+        n, p = self.nmos(x, wn), self.pmos(x, wp)
+        source, drain = (1, 0) if mirror else (0, 1)
+        gate = n.gates[0]
+        rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
+        pad = n.gate_contact(0, self.pad, 0.2 if mirror else -0.2)
+        n.strip_to(source, self.vss)
+        p.strip_to(source, self.vdd)
+        vwire(METAL1, n.strips[drain], n.middle, p.middle)
+        return pad, n.strips[drain]
+
+    def gate2(self, x, wn, wp, nand, supply=2):
+        # two-input gate; the series pair has a bare middle strip and its supply on strip `supply`,
+        # and the output reaches the series end on metal2
+        far = 2 - supply
+        n = self.nmos(x, wn, nf=2, bare=(1,) if nand else ())
+        p = self.pmos(x, wp, nf=2, bare=() if nand else (1,))
+        for gate in n.gates:
+            rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
+        pads = (n.gate_contact(0, self.pad, -0.2), n.gate_contact(1, self.pad, 0.2))
+        out = n.strips[1]
+        series, parallel = (n, p) if nand else (p, n)
+        series.strip_to(supply, self.vss if nand else self.vdd)
+        parallel.strip_to(0, self.vdd if nand else self.vss)
+        parallel.strip_to(2, self.vdd if nand else self.vss)
+        vwire(METAL1, out, n.middle, p.middle)
+        via(out, series.middle, 1, 2, "vh")
+        via(series.strips[far], series.middle, 1, 2, "vh")
+        hwire(METAL2, series.strips[far], out, series.middle)
+        return pads, out
+
+
+def label(name, layer, x, y):
+    box(PIN[layer], x, y, 0.2, 0.2)
+    cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+TRUNK = {"DL": 12.25, "DLB": 14.0, "VSS": 8.45, "VDD": 10.2}
+
+
+def to_trunk(net, x, y, low=3):
+    # metal3 run from a via stack at (x, y) to the net's metal4 trunk
+    hwire(METAL3, x, TRUNK[net], y)
+    via(TRUNK[net], y, low, 4)
+    trunk_span.setdefault(net, []).append(y)
+
+
+def rails(row):
+    for net, y in (("VSS", row.vss), ("VDD", row.vdd)):
+        if net == "VDD" and not row.has_pmos:
+            continue
+        via(TRUNK[net], y, 1, 4, "hbbv")
+        trunk_span.setdefault(net, []).append(y)
+
+
+def write_driver(y):
+    row = Row(y, 1.0, 1.5, below=0.95, above=0.95)
+    x = 0.4
+    n = row.nmos(x, 1.0, nf=4, bare=(1, 3))
+    p = row.pmos(x, 1.5, nf=4, bare=(1, 3))
+    for k in (1, 2):
+        rect(POLY, n.gates[k] - 0.065, n.top, n.gates[k] + 0.065, p.y)
+    middle = row.nt + 0.55
+    dinv_pad = n.gate_contact(1, middle, -0.2)
+    dbuf_pad = n.gate_contact(2, middle, 0.2)
+    wel_pads = (n.gate_contact(0, row.nb - 0.35, -0.2), n.gate_contact(3, row.nb - 0.35, 0.2))
+    web_pads = (p.gate_contact(0, row.pt + 0.35, -0.2), p.gate_contact(3, row.pt + 0.35, 0.2))
+    n.strip_to(2, row.vss)
+    p.strip_to(2, row.vdd)
+    vwire(METAL1, n.strips[0], n.middle, p.middle)
+    vwire(METAL1, n.strips[4], n.middle, p.middle)
+
+    # input buffers
+    we_pad, web = row.inverter(2.95, 0.3, 0.5)
+    wel_in, wel = row.inverter(3.97, 0.3, 0.5)
+    hwire(METAL1, web, wel_in, row.pad)
+    d_pad, dinv = row.inverter(4.99, 0.3, 0.5)
+    dbuf_in, dbuf = row.inverter(6.01, 0.3, 0.5)
+    hwire(METAL1, dinv, dbuf_in, row.pad)
+
+    # web to the pmos switches above the row
+    high = row.pt + 0.35
+    via(web, p.middle, 1, 2, "vv")
+    vwire(METAL2, web, p.middle, high)
+    hwire(METAL2, web_pads[0], web, high)
+    for pad in web_pads:
+        via(pad, high, 1, 2, "nh")
+
+    # wel to the nmos switches below the row
+    low = row.nb - 0.35
+    via(wel, n.middle, 1, 2, "vv")
+    vwire(METAL2, wel, n.middle, low)
+    hwire(METAL2, wel_pads[0], wel, low)
+    for pad in wel_pads:
+        via(pad, low, 1, 2, "nh")
+
+    # data to the current sources
+    hwire(METAL2, dbuf_pad, dbuf, middle)
+    via(dbuf_pad, middle, 1, 2, "nh")
+    via(dbuf, middle, 1, 2, "vh")
+    via(dinv_pad, middle, 1, 2, "nv")
+    vwire(METAL2, dinv_pad, middle, p.middle)
+    via(dinv_pad, p.middle, 2, 3, "vh")
+    hwire(METAL3, dinv_pad, dinv, p.middle)
+    via(dinv, p.middle, 1, 3, "nbh")
+
+    # data lines
+    via(n.strips[0], row.pad, 1, 3, "vbh")
+    to_trunk("DL", n.strips[0], row.pad)
+    via(n.strips[4], n.middle, 1, 3, "nbh")
+    to_trunk("DLB", n.strips[4], n.middle)
+    rails(row)
+    ports.update(WE=(METAL1, we_pad, row.pad), D=(METAL1, d_pad, row.pad))
+    return row
+
+
+def dummy(row, x, w, l, pmos):
+    # dummy finger with gate, source and drain all on the rail, under one metal1 block
+    if pmos:
+        device = row.pmos(x, w, l)
+        y, rail = device.y - 0.36, row.vdd
+    else:
+        device = row.nmos(x, w, l)
+        y, rail = device.top + 0.36, row.vss
+    device.gate_contact(0, y)
+    rect(METAL1, device.strips[0] - STRIP / 2, y + (0.155 if not pmos else -0.155),
+         device.strips[1] + STRIP / 2, rail)
+    return device
+
+
+def sense_amplifier(y):
+    # logic row: sae and sleep buffers, output isolation, nor latch, q driver, precharge
+    logic = Row(y, 1.0, 2.0)
+    sae_pad, saeb = logic.inverter(0.4, 0.5, 1.0)
+    saeb_in, sael = logic.inverter(1.42, 1.0, 2.0)
+    hwire(METAL1, saeb, saeb_in, logic.pad)
+    sleep_pad, sleepb = logic.inverter(2.44, 0.3, 0.5)
+    sleepb_in, awake = logic.inverter(3.46, 0.3, 0.5)
+    hwire(METAL1, sleepb, sleepb_in, logic.pad)
+    b_pad, setin = logic.inverter(4.48, 1.0, 0.6)
+    (setin_in, held_in), heldb = logic.gate2(5.5, 0.5, 1.0, nand=False, supply=0)
+    hwire(METAL1, setin, setin_in, logic.pad)
+    (heldb_in, rstin_in), held = logic.gate2(7.03, 0.5, 1.0, nand=False, supply=2)
+    a_pad, rstin = logic.inverter(8.56, 1.0, 0.6, mirror=True)
+    hwire(METAL1, rstin, rstin_in, logic.pad)
+    q_pad, q = logic.inverter(9.58, 1.0, 2.0)
+
+    # latch cross connections
+    hwire(METAL1, heldb, heldb_in, logic.jog)
+    vwire(METAL1, heldb_in, logic.jog, logic.pad)
+    via(held, logic.pad, 1, 2, "vh")
+    via(held_in, logic.pad, 1, 2, "nh")
+    hwire(METAL2, held_in, held, logic.pad)
+    via(heldb, logic.jog, 1, 2, "nh")
+    hwire(METAL2, heldb, q_pad, logic.jog)
+    vwire(METAL2, q_pad, logic.jog, logic.pad)
+    via(q_pad, logic.pad, 1, 2, "nv")
+
+    # precharge pair, sharing the supply strip
+    pre = logic.pmos(10.6, 1.0, nf=2)
+    pre.strip_to(1, logic.vdd)
+    bar = pre.y - 0.35
+    pre.gate_bar([0, 1], bar)
+    box(CONT, pre.strips[1], bar, CONTACT, CONTACT)
+    box(METAL1, pre.strips[1], bar, PAD, PAD)
+    x_a, x_b = pre.strips[0], pre.strips[2]
+
+    # sael to the precharge gates
+    via(sael, bar, 1, 3, "nbh")
+    hwire(METAL3, sael, pre.strips[1], bar)
+    via(pre.strips[1], bar, 1, 3, "nth")
+
+    # flip-flop row: separated nmos pairs below, cross-coupled pmos above
+    core = Row(logic.vdd + 0.78, 2.0, 1.0, gap=1.8, below=0.95, above=0.95)
+    dummy(core, 0.4, 2.0, 0.5, False)
+    left = core.nmos(1.83, 2.0, [0.5, 0.26])
+    middle = core.nmos(3.9, 2.0, [0.26, 0.5, 0.5, 0.26])
+    right = core.nmos(7.49, 2.0, [0.26, 0.5])
+    dummy(core, 9.56, 2.0, 0.5, False)
+    tracks = [core.nb + 0.3, core.nb + 0.77, core.nb + 1.24, core.nb + 1.7]
+    t_a, t_b = core.nt + 0.36, core.nt + 0.86
+
+    # sael on the separating gates, below the pairs
+    low = core.nb - 0.35
+    sael_gates = [left.gate_contact(1, low), middle.gate_contact(0, low),
+                  middle.gate_contact(3, low), right.gate_contact(0, low)]
+    hwire(METAL1, sael, sael_gates[-1], low)
+    via(sael, low, 1, 2, "hv")
+    vwire(METAL2, sael, logic.pt - 1.35, low)
+
+    # sources of the pairs, data lines
+    for device, k, track in ((left, 1, 0), (right, 1, 0), (middle, 1, 1), (middle, 3, 1),
+                             (left, 2, 2), (right, 0, 2), (middle, 0, 3), (middle, 4, 3)):
+        via(device.strips[k], tracks[track], 1, 3, "nth" if track == 2 else "nbh")
+    hwire(METAL3, left.strips[1], right.strips[1], tracks[0])
+    hwire(METAL3, middle.strips[1], middle.strips[3], tracks[1])
+    to_trunk("DL", left.strips[2], tracks[2])
+    vwire(METAL2, middle.strips[4], tracks[1], tracks[3])
+    via(middle.strips[4], tracks[1], 2, 3, "vh")
+    to_trunk("DLB", middle.strips[4], tracks[1])
+    hwire(METAL3, right.strips[0], left.strips[2], tracks[2])
+    hwire(METAL3, middle.strips[4], middle.strips[0], tracks[3])
+
+    # A: drains of N5, gates of N6; B: drain of N6, gates of N5
+    drain_via = core.nt - 0.25
+    for x, track in ((left.strips[0], t_a), (right.strips[2], t_a), (middle.strips[2], t_b)):
+        via(x, drain_via, 1, 2, "nv")
+        vwire(METAL2, x, drain_via, track)
+        via(x, track, 2, 3, "vh")
+    for x in (middle.gate_contact(1, t_a), middle.gate_contact(2, t_a)):
+        via(x, t_a, 1, 3, "nth")
+    for x in (left.gate_contact(0, t_b), right.gate_contact(1, t_b)):
+        via(x, t_b, 1, 3, "nth")
+    hwire(METAL3, left.strips[0], x_a, t_a)
+    hwire(METAL3, left.gates[0], x_b, t_b)
+
+    # cross-coupled pmos, ABBA around the shared supply strips
+    dummy(core, 2.23, 1.0, 0.5, True)
+    pair = core.pmos(3.66, 1.0, 0.5, nf=4)
+    dummy(core, 7.73, 1.0, 0.5, True)
+    pair.strip_to(1, core.vdd)
+    pair.strip_to(3, core.vdd)
+    p_low, p_high = pair.y + 0.2, pair.y + 0.8
+    for k, track in ((0, p_high), (4, p_high), (2, p_low)):
+        via(pair.strips[k], track, 1, 3, "nbh")
+    hwire(METAL3, pair.strips[0], x_a, p_high)
+    hwire(METAL3, pair.strips[2], x_b, p_low)
+    above = pair.top + 0.35
+    pair.gate_bar([1, 2], above)
+    x_bar = pair.gates[1] + 0.22
+    box(CONT, x_bar, above, CONTACT, CONTACT)
+    box(METAL1, x_bar, above, PAD, PAD)
+    via(x_bar, above, 1, 3, "nbh")
+    hwire(METAL3, x_bar, x_a, above)
+    b_level = core.pb - 0.35
+    for k in (0, 3):
+        x = pair.gate_contact(k, b_level)
+        via(x, b_level, 1, 2, "nv")
+        vwire(METAL2, x, b_level, t_b)
+        via(x, t_b, 2, 3, "vh")
+
+    # A and B down to the precharge pair and the isolation inverters
+    for x, top in ((x_a, above), (x_b, t_b)):
+        via(x, pre.middle, 1, 2, "nv")
+        vwire(METAL2, x, logic.nt - 0.3 if x == x_b else logic.pad, max(top, p_low) if x == x_b else top)
+    for y_track in (t_a, p_high, above):
+        via(x_a, y_track, 2, 3, "vh")
+    for y_track in (t_b, p_low):
+        via(x_b, y_track, 2, 3, "vh")
+    box(METAL2, a_pad - 0.18, logic.pad, 0.66, WIRE)
+    via(a_pad, logic.pad, 1, 3, "nnh")
+    hwire(METAL3, a_pad, x_a, logic.pad)
+    via(x_a, logic.pad, 2, 3, "vh")
+    via(b_pad, logic.pad, 1, 2, "nv")
+    vwire(METAL2, b_pad, logic.pad, logic.nt - 0.3)
+    via(b_pad, logic.nt - 0.3, 2, 3, "vh")
+    hwire(METAL3, b_pad, x_b, logic.nt - 0.3)
+    via(x_b, logic.nt - 0.3, 2, 3, "vh")
+
+    # input loads, two rows of N1 N2 N2 N1 around shared ground strips
+    loads = []
+    y_row = core.vdd + 0.78
+    for order in (("DL", "DLB"), ("DLB", "DL")):
+        row = Row(y_row, 0.7, 0.0, pmos=False)
+        dummy(row, 0.4, 0.7, 1.0, False)
+        load = row.nmos(2.33, 0.7, 3.2, nf=2)
+        dummy(row, 10.04, 0.7, 1.0, False)
+        load.strip_to(1, row.vss)
+        bar = row.pad
+        gates = [load.gate_contact(k, bar) for k in (0, 1)]
+        hwire(METAL1, gates[0], gates[1], bar)
+        hwire(METAL2, 0.2, gates[0], bar)
+        via(gates[0], bar, 1, 2, "nh")
+        via(load.strips[0], load.middle, 1, 3, "nbh")
+        to_trunk(order[0], load.strips[0], load.middle)
+        vwire(METAL1, load.strips[2], load.middle, bar)
+        via(load.strips[2], bar, 1, 3, "vbh")
+        to_trunk(order[1], load.strips[2], bar)
+        rails(row)
+        loads.append(row)
+        y_row = row.nt + 1.0
+
+    # awake up the left edge to the load gates
+    via(awake, logic.jog, 1, 3, "nbh")
+    hwire(METAL3, 0.2, awake, logic.jog)
+    via(0.2, logic.jog, 2, 3, "vh")
+    vwire(METAL2, 0.2, logic.jog, loads[-1].pad)
+
+    rails(logic)
+    rails(core)
+    ports.update(SAE=(METAL1, sae_pad, logic.pad), SLEEP_N=(METAL1, sleep_pad, logic.pad),
+                 Q=(METAL1, q, logic.pad))
+    return loads[-1]
+
+
+PITCH = 3.8
+COLUMNS = 4
+# metal2 tracks from the left edge of each column
+TRACK = {"pass": 0.505, "bl": 0.96, "cselb": 1.4, "vddc": 1.95, "clamp": 2.4, "blb": 2.85, "assist": 3.35,
+         "assistb": 0.96, "share": 2.46, "wal": 2.95}
+TIE = 3.825
+
+
+def periphery_rails(row):
+    # metal3 along each rail, stacked down between the tiles, and onto the metal4 trunks
+    for net, y in (("VSS", row.vss), ("VDD", row.vdd)):
+        if net == "VDD" and not row.has_pmos:
+            continue
+        hwire(METAL3, 0.11, WIDTH - 0.11, y)
+        # each tie's metal2 reaches into its own row, away from the other rail of the next row
+        low, high = (y - 0.145, y + 0.555) if net == "VSS" else (y - 0.555, y + 0.145)
+        for c in range(COLUMNS - 1):
+            via(c * PITCH + TIE, y, 1, 3, "hnh")
+            rect(METAL2, c * PITCH + TIE - 0.11, low, c * PITCH + TIE + 0.11, high)
+        via(TRUNK[net], y, 3, 4, "hv")
+        trunk_span.setdefault(net, []).append(y)
+
+
+def track(name, c, y0, y1):
+    vwire(METAL2, c * PITCH + TRACK[name], y0, y1)
+
+
+def wa_buffer(y):
+    row = Row(y, 0.3, 0.6)
+    wa_pad, wab = row.inverter(0.4, 0.3, 0.5)
+    wab_in, wal = row.inverter(1.42, 0.3, 0.6)
+    hwire(METAL1, wab, wab_in, row.pad)
+    hwire(METAL1, wal, TRACK["wal"], row.jog)
+    via(TRACK["wal"], row.jog, 1, 2, "hv")
+    periphery_rails(row)
+    ports.update(WA=(METAL1, wa_pad, row.pad))
+    return row
+
+
+def share_capacitors(y):
+    row = Row(y, 3.0, 0.0, pmos=False)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        cap = row.nmos(x + 0.3, 3.0, 2.0)
+        cap.strip_to(0, row.vss)
+        cap.strip_to(1, row.vss)
+        share = x + TRACK["share"]
+        cap.gate_contact(0, row.pad, share - cap.gates[0])
+        via(share, row.pad, 1, 2, "nv")
+    periphery_rails(row)
+    return row
+
+
+def share_switches(y):
+    # share pmos and reset nmos as one inverter whose pmos source is the column supply
+    row = Row(y, 0.3, 1.0)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        n, p = row.nmos(x + 1.8, 0.3), row.pmos(x + 1.8, 1.0)
+        gate = n.gates[0]
+        rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
+        pad = n.gate_contact(0, row.pad, -0.2)
+        n.strip_to(0, row.vss)
+        vwire(METAL1, n.strips[1], n.middle, p.middle)
+        via(p.strips[0], p.middle, 1, 2, "vv")
+        via(n.strips[1], n.middle, 1, 2, "vv")
+        hwire(METAL1, x + TRACK["assistb"], pad, row.pad)
+        via(x + TRACK["assistb"], row.pad, 1, 2, "hv")
+    periphery_rails(row)
+    return row
+
+
+def assist_logic(y):
+    row = Row(y, 0.5, 1.0)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        (_, wal_pad), assistb = row.gate2(x + 0.31, 0.5, 0.5, nand=True, supply=0)
+        assist_in, assist = row.inverter(x + 1.84, 0.5, 1.0)
+        hwire(METAL1, assistb, assist_in, row.jog)
+        vwire(METAL1, assist_in, row.jog, row.pad)
+        hwire(METAL1, assist, x + TRACK["assist"], row.jog)
+        via(x + TRACK["assist"], row.jog, 1, 2, "hv")
+        # the series pair's output strip is too short on its own for the metal1 area rule
+        vwire(METAL1, x + 1.48, row.nb + 0.15, row.nt - 0.15)
+        via(x + TRACK["pass"], row.pad, 1, 2, "nv")
+        via(wal_pad, row.pad, 1, 3, "nbh")
+    hwire(METAL3, 0.11, WIDTH - 0.11, row.pad)
+    via(TRACK["wal"], row.pad, 2, 3, "vh")
+    periphery_rails(row)
+    return row
+
+
+def equalisers(y):
+    row = Row(y, 0.5, 1.0)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        eq_pad, eqb = row.inverter(x + 0.72, 0.3, 0.5)
+        eqb_in, clamp = row.inverter(x + 1.74, 0.5, 1.0)
+        hwire(METAL1, eqb, eqb_in, row.pad)
+        via(clamp, row.nt - 0.25, 1, 2, "vv")
+        ports[f"EQ{c}"] = (METAL1, eq_pad, row.pad)
+    periphery_rails(row)
+    return row
+
+
+def selects(y):
+    row = Row(y, 0.5, 1.0)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        pass_in, passed = row.inverter(x + 0.355, 0.5, 1.0, mirror=True)
+        csel_pad, cselb = row.inverter(x + 1.4, 0.5, 1.0)
+        hwire(METAL1, pass_in, cselb, row.jog)
+        vwire(METAL1, pass_in, row.jog, row.pad)
+        via(x + TRACK["cselb"], row.jog, 1, 2, "hv")
+        via(passed, row.nt - 0.25, 1, 2, "vv")
+        ports[f"CSEL{c}"] = (METAL1, csel_pad, row.pad)
+    periphery_rails(row)
+    return row
+
+
+def clamps_and_headers(y):
+    row = Row(y, 0.6, 1.5, gap=1.3)
+    bar = row.pb - 0.35
+    for c in range(COLUMNS):
+        x = c * PITCH
+        left, right = row.nmos(x + 0.81, 0.6), row.nmos(x + 2.19, 0.6)
+        left.strip_to(1, row.vss)
+        right.strip_to(0, row.vss)
+        for strip in (left.strips[0], right.strips[1]):
+            via(strip, left.middle, 1, 2, "nv")
+            box(METAL1, strip, row.nb + 0.22, STRIP, 0.52)
+        pads = (left.gate_contact(0, row.pad), right.gate_contact(0, row.pad))
+        hwire(METAL1, pads[0], pads[1], row.pad)
+        via(x + TRACK["clamp"], row.pad, 1, 2, "hv")
+
+        header = row.pmos(x + 1.29, 1.5, nf=2)
+        header.strip_to(0, row.vdd)
+        header.strip_to(2, row.vdd)
+        via(header.strips[1], header.middle, 1, 2, "vv")
+        header.gate_bar([0, 1], bar)
+        box(CONT, header.strips[1], bar, CONTACT, CONTACT)
+        box(METAL1, header.strips[1], bar, PAD, PAD)
+        hwire(METAL1, header.strips[1], x + TRACK["assist"], bar)
+        via(x + TRACK["assist"], bar, 1, 2, "hv")
+    periphery_rails(row)
+    return row
+
+
+def pass_gates(y):
+    row = Row(y, 1.5, 1.5, gap=1.2, below=0.95, above=0.95)
+    low, high = row.nb - 0.35, row.pt + 0.35
+    dl, dlb = row.nt + 0.35, row.nt + 0.85
+    for c in range(COLUMNS):
+        x = c * PITCH
+        # the pmos pair sits 0.05 um inside the nmos pair to keep the well enclosure within the slice
+        true_n, true_p = row.nmos(x + 0.3, 1.5), row.pmos(x + 0.35, 1.5)
+        comp_n, comp_p = row.nmos(x + 2.7, 1.5), row.pmos(x + 2.65, 1.5)
+        for n, p in ((true_n, true_p), (comp_n, comp_p)):
+            for k in (0, 1):
+                vwire(METAL1, n.strips[k], n.middle, p.middle)
+        via(true_n.strips[1], true_n.middle, 1, 2, "vv")
+        via(comp_n.strips[0], comp_n.middle, 1, 2, "vv")
+        via(true_n.strips[0], dl, 1, 3, "vth")
+        via(comp_n.strips[1], dlb, 1, 3, "vth")
+
+        # pass below the nmos pair, cselb above the pmos pair, each joined on metal3
+        for level, (a, b), offset in ((low, (true_n, comp_n), 0.2), (high, (true_p, comp_p), 0.25)):
+            xa, xb = a.gate_contact(0, level, -offset), b.gate_contact(0, level, offset)
+            via(xa, level, 1, 3, "nth")
+            via(xb, level, 1, 3, "nth")
+            hwire(METAL3, xa, xb, level)
+        via(x + TRACK["cselb"], high, 2, 3, "vh")
+
+    # one psd strip across the slice, because the tiles' own would leave gaps under the 0.31 um space
+    rect(PSD, 0.0, row.pt - 1.8, WIDTH, row.pt + 0.3)
+    hwire(METAL3, 0.45, TRUNK["DL"], dl)
+    hwire(METAL3, PITCH - 0.44, COLUMNS * PITCH - 0.44, dlb)
+    for net, level in (("DL", dl), ("DLB", dlb)):
+        via(TRUNK[net], level, 3, 4, "hv")
+        trunk_span.setdefault(net, []).append(level)
+    periphery_rails(row)
+    return row
+
+
+def column_periphery(y):
+    wa = wa_buffer(y)
+    caps = share_capacitors(wa.vdd + 0.78)
+    switches = share_switches(caps.nt + 1.0)
+    logic = assist_logic(switches.vdd + 0.78)
+    eq = equalisers(logic.vdd + 0.78)
+    select = selects(eq.vdd + 0.78)
+    clamps = clamps_and_headers(select.vdd + 0.78)
+    gates = pass_gates(clamps.vdd + 0.78)
+    top = gates.top
+
+    # vertical tracks of each tile
+    track("wal", 0, wa.jog, logic.pad)
+    for c in range(COLUMNS):
+        x = c * PITCH
+        track("share", c, caps.pad, switches.nb + 0.15)
+        track("assistb", c, switches.pad, logic.nb + 0.25)
+        track("vddc", c, switches.pt - 0.5, top - 0.11)
+        track("pass", c, logic.pad, gates.nb - 0.35)
+        track("assist", c, logic.jog, clamps.pb - 0.35)
+        track("clamp", c, eq.nt - 0.25, clamps.pad)
+        track("cselb", c, select.jog, gates.pt + 0.35)
+        track("bl", c, clamps.nb + 0.3, top - 0.11)
+        track("blb", c, clamps.nb + 0.3, top - 0.11)
+        for name, port in (("bl", "BL"), ("blb", "BLB"), ("vddc", "VDDC")):
+            ports[f"{port}{c}"] = (METAL2, x + TRACK[name], top - 0.2)
+    return gates
+
+
+ports = {}
+trunk_span = {}
+
+
+def draw_trunks():
+    for net, x in TRUNK.items():
+        ys = trunk_span.get(net)
+        if ys:
+            vwire(METAL4, x, min(ys), max(ys))
+            ports.setdefault(net, (METAL4, x, min(ys)))
+
+
+def datapath():
+    write = write_driver(0.0)
+    loads = sense_amplifier(write.vdd + 0.78)
+    column_periphery(loads.nt + 1.0)
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/doolatch_datapath.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    block = sys.argv[sys.argv.index("--block") + 1] if "--block" in sys.argv else "datapath"
+    cell.name = "doolatch_" + block
+    if block == "write":
+        write_driver(0.0)
+    elif block == "sense":
+        sense_amplifier(0.0)
+    else:
+        datapath()
+    draw_trunks()
+    for name, (layer, x, y) in ports.items():
+        label(name, layer, x, y)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()

@@ -102,9 +102,10 @@ set wr_vecnames
 save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
-* Steps of up to 1 ns: the sleep rail takes hundreds of ns to rise to its clamp level through
-* the array's leakage, while the access before it only needs its edges resolved.
-tran 10p 1000n 0 1n
+* Steps of up to 10 ns: the sleep rail rises through the array's leakage, overshoots to about
+* 0.65 V near 3 us at ff_hot and settles at its clamp level after about 10 us, while the access
+* before it only needs its edges resolved.
+tran 10p 12000n 0 10n
 wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)

@@ -342,7 +342,7 @@ def sense_amplifier(y):
     via(q_pad, logic.pad, 1, 2, "nv")
 
     # precharge pair, sharing the supply strip
-    pre = logic.pmos(10.6, 1.0, nf=2)
+    pre = logic.pmos(11.59, 1.0, nf=2)
     pre.strip_to(1, logic.vdd)
     bar = pre.y - 0.35
     pre.gate_bar([0, 1], bar)
@@ -363,7 +363,7 @@ def sense_amplifier(y):
     right = core.nmos(7.49, 2.0, [0.26, 0.5])
     dummy(core, 9.56, 2.0, 0.5, False)
     tracks = [core.nb + 0.3, core.nb + 0.77, core.nb + 1.24, core.nb + 1.7]
-    t_a, t_b = core.nt + 0.36, core.nt + 0.86
+    lower, upper = core.nt + 0.36, core.nt + 0.86
 
     # sael on the separating gates, below the pairs
     low = core.nb - 0.35
@@ -387,17 +387,22 @@ def sense_amplifier(y):
     hwire(METAL3, middle.strips[4], middle.strips[0], tracks[3])
 
     # A: drains of N5, gates of N6; B: drain of N6, gates of N5
+    # A and B change gap tracks at the middle, so each has half its run on the lower track beside the
+    # data lines and the loads of the two latch nodes stay equal
     drain_via = core.nt - 0.25
-    for x, track in ((left.strips[0], t_a), (right.strips[2], t_a), (middle.strips[2], t_b)):
+    x_drain = middle.strips[2]
+    for x, track in ((left.strips[0], upper), (right.strips[2], lower)):
         via(x, drain_via, 1, 2, "nv")
         vwire(METAL2, x, drain_via, track)
         via(x, track, 2, 3, "vh")
-    for x in (middle.gate_contact(1, t_a), middle.gate_contact(2, t_a)):
-        via(x, t_a, 1, 3, "nth")
-    for x in (left.gate_contact(0, t_b), right.gate_contact(1, t_b)):
-        via(x, t_b, 1, 3, "nth")
-    hwire(METAL3, left.strips[0], x_a, t_a)
-    hwire(METAL3, left.gates[0], x_b, t_b)
+    a_left, a_right = middle.gate_contact(1, upper, -0.1), middle.gate_contact(2, lower, 0.1)
+    b_left, b_right = left.gate_contact(0, lower), right.gate_contact(1, upper)
+    for x, track in ((a_left, upper), (a_right, lower), (b_left, lower), (b_right, upper)):
+        via(x, track, 1, 3, "nth")
+    hwire(METAL3, left.strips[0], a_left, upper)
+    hwire(METAL3, a_right, right.strips[2], lower)
+    hwire(METAL3, b_left, x_drain, lower)
+    hwire(METAL3, x_drain, b_right, upper)
 
     # cross-coupled pmos, ABBA around the shared supply strips
     dummy(core, 2.23, 1.0, 0.5, True)
@@ -405,33 +410,34 @@ def sense_amplifier(y):
     dummy(core, 7.73, 1.0, 0.5, True)
     pair.strip_to(1, core.vdd)
     pair.strip_to(3, core.vdd)
-    p_low, p_high = pair.y + 0.2, pair.y + 0.8
-    for k, track in ((0, p_high), (4, p_high), (2, p_low)):
+    p_a, p_b = pair.y + 0.2, pair.y + 0.8
+    for k, track in ((0, p_a), (4, p_a), (2, p_b)):
         via(pair.strips[k], track, 1, 3, "nbh")
-    hwire(METAL3, pair.strips[0], x_a, p_high)
-    hwire(METAL3, pair.strips[2], x_b, p_low)
-    above = pair.top + 0.35
-    pair.gate_bar([1, 2], above)
-    x_bar = pair.gates[1] + 0.22
-    box(CONT, x_bar, above, CONTACT, CONTACT)
-    box(METAL1, x_bar, above, PAD, PAD)
-    via(x_bar, above, 1, 3, "nbh")
-    hwire(METAL3, x_bar, x_a, above)
+    hwire(METAL3, pair.strips[0], x_a, p_a)
+    hwire(METAL3, pair.strips[2], x_b, p_b)
+
+    # the gates of P2 continue the poly of the N6 gates below
+    for k in (1, 2):
+        rect(POLY, middle.gates[k] - 0.25, core.nt, middle.gates[k] + 0.25, pair.y)
     b_level = core.pb - 0.35
-    for k in (0, 3):
+    for k, track in ((0, lower), (3, upper)):
         x = pair.gate_contact(k, b_level)
         via(x, b_level, 1, 2, "nv")
-        vwire(METAL2, x, b_level, t_b)
-        via(x, t_b, 2, 3, "vh")
+        vwire(METAL2, x, b_level, track)
+        via(x, track, 2, 3, "vh")
+    for k, track in ((0, upper), (4, lower)):
+        vwire(METAL2, pair.strips[k], p_a, track)
+        via(pair.strips[k], track, 2, 3, "vh")
+    via(x_drain, drain_via, 1, 2, "nv")
+    vwire(METAL2, x_drain, drain_via, p_b)
+    for track in (lower, upper):
+        via(x_drain, track, 2, 3, "vh")
 
     # A and B down to the precharge pair and the isolation inverters
-    for x, top in ((x_a, above), (x_b, t_b)):
+    for x, bottom, top in ((x_a, logic.pad, p_a), (x_b, logic.nt - 0.3, p_b)):
         via(x, pre.middle, 1, 2, "nv")
-        vwire(METAL2, x, logic.nt - 0.3 if x == x_b else logic.pad, max(top, p_low) if x == x_b else top)
-    for y_track in (t_a, p_high, above):
-        via(x_a, y_track, 2, 3, "vh")
-    for y_track in (t_b, p_low):
-        via(x_b, y_track, 2, 3, "vh")
+        vwire(METAL2, x, bottom, top)
+        via(x, top, 2, 3, "vh")
     box(METAL2, a_pad - 0.18, logic.pad, 0.66, WIRE)
     via(a_pad, logic.pad, 1, 3, "nnh")
     hwire(METAL3, a_pad, x_a, logic.pad)

@@ -28,7 +28,7 @@ def main():
             raise MeasureError(f"the read before sleep gave {word}, expected {WORD}")
         asleep(waves, start, vdd)
         asleep(waves, stop, vdd)
-        settled(time, column(waves, "v(vssc)"), start, stop, 0.01)
+        settled(time, column(waves, "v(vssc)"), start, stop, 0.002)
 
         blocks, total = block_currents(waves, start, stop)
         for name, current in blocks.items():

@@ -10,4 +10,35 @@ In a read that should give 0 (the second read, column 0), the latch outputs of t
 
 ## Fix
 
-Not fixed yet. The wiring of the two latch outputs in the slice layout must be balanced. The sense amplifier circuit was not changed.
+The wiring of the two latch outputs in the slice layout was rebalanced, and the sense amplifier circuit was not changed. No device was moved in the flip-flop row.
+
+- The gates of P2 continue the poly of the N6 gates across the gap, so A no longer needs a metal3 run above the pmos pair beside the VDD rail.
+- A and B change gap tracks at the middle of the nmos pairs. A takes the upper track on the left and the lower one on the right, B the reverse, so each has half its run on the lower track beside the data line tracks.
+- Each node reaches its own pmos track through a metal2 riser on its side (A on the strips of P1, B on its drain and the gates of P1). A takes the lower pmos track and B the upper one.
+- The precharge pair is placed about 1 um further right, so the metal2 spines of A and B sit on either side of the DL trunk.
+
+Extraction (`signoff extract signoff/datapath.toml doolatch_datapath`, sum of every capacitor on the node) gives the following, in fF.
+
+| Node | Total | VSS | VDD | DL | DLB | sael | own side source | isolation output | heldb |
+|------|-------|-----|-----|----|-----|------|-----------------|------------------|-------|
+| A | 9.01 | 1.82 | 1.45 | 0.28 | 0.22 | 0.38 | 0.23 (sa) | 0.16 (rstin) | 0.29 |
+| B | 8.88 | 1.73 | 1.44 | 0.30 | 0.36 | 0.35 | 0.22 (sb) | 0.16 (setin) | 0.04 |
+
+The totals differ by 1.4 %, against 9.3 to 8.1 fF before. Two couplings are still unequal. B carries 0.14 fF more to DLB, mostly from its drain riser under the DLB link of the middle pair and its spine nearer the DLB trunk. A carries 0.25 fF more to heldb, because its isolation inverter sits beside the q driver. Neither could be removed without moving devices.
+
+The slice testbench on the extracted slice reads 8 of 8 at both crossings and at ss, 1.32 V and -40 C, and signoff passes with the planted open source still caught by LVS.
+
+| Case | Reads |
+|------|-------|
+| ff, 1.32 V, -40 C | 8 |
+| fs, 1.32 V, -40 C | 8 |
+| ss, 1.32 V, -40 C | 8 |
+| tt, ff_hot, fs_hot, sf_cold, ss_cold | 8 at each |
+
+The commands were:
+
+    signoff sim signoff/datapath.toml slice --corner ff_hot,fs_hot --at temp=-40 --at vdd=1.32 --at vddd=1.32
+    signoff sim signoff/datapath.toml slice --corner ss_cold --at vdd=1.32 --at vddd=1.32
+    signoff run signoff/datapath.toml
+
+The other crossings of the slice were not rerun.

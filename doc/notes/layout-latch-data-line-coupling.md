@@ -11,3 +11,5 @@ The metal3 link of latch node A ran 0.44 um beside the metal3 run that took DLB 
 ## Fix
 
 The outer N5/N7 pairs are mirrored, so the drains of N5 are at the outer ends beside the dummies and the DL strips face the DLB strips. DLB now leaves the middle pair at the height of the sb track, away from A's link. Extraction gives A 0.40 fF to DL and 0.41 fF to DLB, and B 0.20 fF and 0.12 fF. The extracted slice then read all eight at every corner.
+
+The latch wiring was balanced further after the 1.32 V, -40 C crossings missed (Drawn slice reads 1 at -40 C and 1.32 V, section Fix), so the figures above are those of this fix only.

@@ -34,8 +34,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - Weak long-channel load, cell devices of at least 0.1 um2, sizes from one joint
        sweep of fs_hot SNM and sf_cold write trip over mismatch.
      - read_snm and write_flip at every corner over their samples; the sweep table
-       ``sizing/cell_sweep.csv`` with its script. The write misses its 10% at ss_cold,
-       ff_hot and sf_cold in some mismatch samples (pending list).
+       ``sizing/cell_sweep.csv`` with its script. The write needed the column-supply
+       assist of case R20 to meet its 10% at ss_cold, ff_hot and sf_cold.
    * - R3
      - The sense offset of a 1 um2 pair against a 12 uA cell current gave a margin
        ratio of 4 to 5.6 at ss_cold.
@@ -95,13 +95,16 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
    * - R11
      - The corners miss slow and hot, and fast and cold.
      - minor
-     - Runs at the crossings outside CI.
-     - crossing runs (not built yet, listed).
+     - Runs at the crossings outside CI (``scripts/crossings.py``, table in
+       ``doc/crossings.md``). The drawn slice read every bit as 1 at ff and fs, 1.32 V,
+       -40 C until its latch wiring was balanced; that case is now the row
+       slice_read_cold_high_supply. The footer gives no clamp level there (listed).
+     - the crossing runs; slice_read_cold_high_supply in the data path configuration.
    * - R12
      - The clock could stop in the middle of an access, leaving the wordline on.
      - minor
-     - BUSY, and the rule that CLK runs while BUSY is high.
-     - cocotb case (not built yet, listed).
+     - BUSY, and the rule that CLK runs while BUSY is high, except in sleep (case R15).
+     - the sequencer self-check; the cocotb case is not built yet (listed).
    * - R13
      - The write was judged while the wordline was still on.
      - minor
@@ -119,9 +122,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - The macro testbench reads every word twice before it is rewritten and counts a
        word only if both reads are right; the write testbench reads every written cell
        back over its mismatch samples.
-     - function_corners at every corner; write_flip over its samples, where 5 samples
-       at ff_hot and 3 at sf_cold read a written cell back wrong; each of those writes
-       was already far from the rails when the wordline fell (pending list).
+     - function_corners at every corner; write_flip over its samples, whose post script
+       fails a run in which a written cell reads back wrong.
    * - S2
      - BUSY was low at edges where the sequencer ignores a request: after the reset
        release, and at the edge after a request.

@@ -122,8 +122,15 @@ def run_ngspice(deck_text, folder, name):
     return log
 
 
+SCHEMATIC_SLICE = "doolatch_datapath_schematic"
+
+
 def slice_read_deck(header, netlist, root):
-    """The slice read check with the signoff header and netlist in place of the models and leaf cells."""
+    """The slice read check with the signoff header and netlist in place of the models and leaf cells.
+
+    The check probes the threshold of the latch's input device, which only the schematic names,
+    so it reads through the schematic slice under a name of its own, beside the netlist's slice.
+    """
     source = (root / "benches/slice_read.sp").read_text().splitlines()
     body = []
     for line in source[1:]:
@@ -131,8 +138,10 @@ def slice_read_deck(header, netlist, root):
             target = line.split(None, 1)[1].strip()
             body.append(inline(root / target) if target.startswith("cells/") else f".include {root / target}")
         else:
-            body.append(line)
-    return "\n".join([source[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+            body.append(line.replace(" doolatch_datapath", f" {SCHEMATIC_SLICE}"))
+    slice_cells = [inline(root / "cells" / f"doolatch_{name}.spice") for name in ("colmux", "sense", "write")]
+    slice_cells.append(inline(root / "cells/doolatch_datapath.spice").replace("doolatch_datapath", SCHEMATIC_SLICE))
+    return "\n".join([source[0], f".include {header}", f".include {netlist}"] + slice_cells + body) + "\n"
 
 
 def printed(log, name):

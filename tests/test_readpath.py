@@ -70,3 +70,14 @@ def test_cell_deck_holds_the_one_side_at_the_read_level(tmp_path):
     row0 = text.split("alter VWL0 dc=1.2")[0]
     assert "alter VBL3 dc=0.15000" in row0 and "alter VBLB3 dc=0.01000" in row0
     assert "alter VBL2 dc=0.01000" in row0 and "alter VBLB2 dc=0.15000" in row0
+
+
+def test_slice_read_deck_reads_through_the_schematic_slice():
+    from pathlib import Path
+    from doolatch.readpath import SCHEMATIC_SLICE, slice_read_deck
+    root = Path(__file__).resolve().parent.parent
+    text = slice_read_deck("header.inc", "netlist.inc", root)
+    assert f".subckt {SCHEMATIC_SLICE} " in text
+    instances = [line for line in text.splitlines() if line.startswith("+") and line.split()[-1].startswith("doolatch_datapath")]
+    assert instances and all(line.split()[-1] == SCHEMATIC_SLICE for line in instances)
+    assert ".include netlist.inc" in text

@@ -208,11 +208,12 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
    * - R23
      - readpath gave a mean offset of -0.52 uA against a sigma of 0.49 uA at ss_cold.
      - minor
-     - Rerun at ss_cold, sample seed 1, outside CI: the mean was -0.05 uA with the
-       write data low and -0.02 uA with it high, against a sigma of 0.65 uA over 32
-       copies (standard error 0.11 uA), so no circuit asymmetry was found. The offset
-       mean and sigma are printed by every readpath run.
-     - read_margin.
+     - Rerun at ss_cold, sample seed 1, outside CI, on the schematic slice: the mean was
+       -0.05 uA with the write data low and -0.02 uA with it high, against a sigma of
+       0.65 uA over 32 copies. On the extracted slice every sample of every corner gives
+       a mean of -1.3 to -2.3 uA, so the asymmetry is in the drawing; its cause is not
+       analysed yet (pending list), and the datasheet states the mean beside the margin.
+     - read_margin; readpath prints the offset mean and sigma in every run.
    * - R24
      - The slices and the rest of the periphery drew about 780 nA at ff_hot.
      - serious

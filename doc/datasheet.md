@@ -2,64 +2,127 @@
 
 Doolatch is a 256-bit single-port SRAM macro for IHP SG13G2, organised as 16 rows by 16 columns with a 4:1 column mux, so it stores 64 words of 4 bits. It is built from sg13_lv devices only, on a 1.2 V analog supply VDDA (1.08 to 1.32 V, -40 to 85 C), and its access sequencer runs from a separate logic supply VDDD at the same voltage.
 
-Bitlines and data lines rest at ground. A read opens the wordline with the selected column released from its equalisers, and the node of the cell that holds 1 sources current through its access device into the grounded bitline. The cell's PMOS are therefore the drivers, and read stability rests on the ratio beta_P/beta_A. A current-mode sense amplifier with low-impedance inputs decides on that current, and a current-mode write driver writes by lifting one data line.
+Bitlines and data lines rest at ground. A read opens the wordline with the selected column released from its equalisers, and the node of the cell that holds 1 sources current through its access device into the grounded bitline. The cell's PMOS are therefore the drivers, and read stability rests on the ratio beta_P/beta_A. A current-mode sense amplifier with low-impedance inputs decides on that current, and a current-mode write driver writes by lifting one data line while the selected column's cell supply is lowered for two cycles.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | in | timing clock, 1 GHz nominal; inputs are sampled on its rising edge |
-| RST_N | in | reset, active low, asserted asynchronously and released through two flip-flops; forces standby |
+| RST_N | in | reset, active low, asserted asynchronously and released through two flip-flops; forces the awake idle state |
 | CEN | in | access request, active high |
 | WEN | in | 1 writes, 0 reads |
 | A[5:0] | in | A[5:2] row, A[1:0] column select |
 | D[3:0] | in | write data |
-| Q[3:0] | out | read data, held until the next read |
-| BUSY | out | high while an access is in progress and during reset |
+| SLEEP | in | 1 puts the macro into sleep at the next idle edge that carries no request; 0 wakes it |
+| Q[3:0] | out | read data, held until the next read; held through sleep |
+| BUSY | out | high while an access is in progress, through reset and its release, in sleep and while waking |
 | VDDA, VDDD, VSS | supply | analog supply, sequencer supply, common ground |
 
 Column c belongs to output bit c / 4 and is picked by select c mod 4.
 
 ## Access sequence
 
-A request is accepted on a rising edge of CLK that sees CEN high while BUSY is low (edge 0). A, WEN and D are captured on that edge, and BUSY is registered high from it, so it reads high at the next edge. A request made while BUSY is high is ignored. BUSY is high from reset and stays high until the synchronised reset has been released and the next edge can accept a request. CLK must keep running while BUSY is high.
+A request is accepted on a rising edge of CLK that sees CEN high while BUSY is low (edge 0). A, WEN and D are captured on that edge, and BUSY is registered high from it. A request made while BUSY is high is ignored. CLK must keep running while BUSY is high, except in sleep.
 
 | Edge | Read | Write |
 |---|---|---|
 | 0 | capture A, WEN, D | capture A, WEN, D |
-| 1 | wordline up, selected column released and connected | wordline up, every column still clamped |
-| 2 | sense enable up | selected column released and connected, write driver on |
-| 3 | wordline, column select and sense enable down, column clamped; Q held | |
+| 1 | wordline up, selected column released and connected | wordline up, selected column released and connected, write driver on, write assist on (WA) |
+| 2 | sense enable up | |
+| 3 | wordline, column select and sense enable down, column clamped; Q held | write assist off, column supply restored |
 | 4 | idle, next request accepted | wordline down |
 | 5 | | write driver and column select down, column clamped |
 | 6 | | idle, next request accepted |
 
-A read therefore takes four cycles and a write six. In standby every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The clock may stop at either level once BUSY is low.
+A read takes four cycles and a write six. In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
 
-## Cell
+## Sleep
 
-The cell is a 6T cell in which each half has a PMOS driver of 0.6/0.22 um, an NMOS load of 0.15/2 um and an NMOS access device of 0.2/1.3 um. The cell ratio beta_P/beta_A is 5.45 and beta_N/beta_A is 0.47. The ratio comes from a joint sweep of read static noise margin at fs_hot and static write trip at sf_cold over mismatch (`sizing/cell_sweep.py`, table `sizing/cell_sweep.csv`), and the load length from the write testbench. No write assist is used.
+Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on the same edge is served first, and SLEEP raised during an access takes effect at the idle edge after it. From that edge BUSY is high, the footer releases the cell loads' sources (VSSC) to the clamp, every bitline clamp and column select is off, and the sense input loads lose their gate voltage. The clock may then stop at either level. At the first edge that sees SLEEP low the footer and the clamps turn on again, and BUSY stays high for two more edges before the next request is accepted. RST_N in sleep returns the macro to the awake idle state at once. Q keeps the last word read.
+
+The sleep rail settles slowly: at ff_hot it overshoots to about 650 mV near 3 us after entry and settles at 541.9 mV after about 10 us (standby testbench). Sleep pays off only for idle periods of some tens of microseconds.
+
+## Cell and write assist
+
+Each half of the 6T cell has a PMOS driver of 0.6/0.22 um, an NMOS load of 0.15/2 um and an NMOS access device of 0.2/1.3 um. The cell ratio beta_P/beta_A is 5.45 and beta_N/beta_A is 0.47, from a joint sweep of read static noise margin at fs_hot and static write trip at sf_cold over mismatch (`sizing/cell_sweep.py`, table `sizing/cell_sweep.csv`). The drivers' sources and n-wells sit on a cell supply VDDC of their own for each column, and the loads' sources on the sleep rail VSSC.
+
+That ratio keeps the read stable but fights the write, so every write lowers the selected column's VDDC. A 3/0.13 um PMOS header ties each VDDC to VDDA. While WA and the column's select are high, the header is off and a 1/0.13 um PMOS switch shares the column supply's charge with a 3/2 um NMOS gate capacitor that was held at ground, which needs no reference and draws no static current. WA falls two cycles after it rises and the header restores VDDC a cycle before the wordline falls, so the written cell is judged against VDDA.
 
 ## Characteristics
 
-The figures below are from the schematic, with estimated wire loads and the kit's junction areas. Each names the run that made it.
-
-All figures come from one run of the sign-off (`.ci/run` on a fresh clone of commit 7517cb1, 2026-12-24), on the schematic. Access time runs from the rising clock edge that takes the request to the last 50% crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 067a3f3 (2026-12-24, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read access time (ns) | 3.007 | 3.618 | 2.779 | 3.241 | 3.378 | at most 5 |
-| Peak bitline and data-line swing in a read (mV) | 312.5 | 226.2 | 396.3 | 245.9 | 292.1 | at most 500 |
+| Read access time (ns) | 3.083 | 3.797 | 2.824 | 3.335 | 3.514 | at most 5 |
+| Peak bitline and data-line swing in a read (mV) | 309.1 | 221.6 | 393.7 | 242.8 | 345.1 | at most 500 |
+| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.685 | 2.733 | 4.342 | 2.766 | 4.164 | at most 10 |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
-| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.64 | 75.1 | 66.9 (5 samples wrong) | 50.3 (3 samples wrong) | 5.20 | at most 10 |
-| Read margin ratio, lower of 2 samples | 32.1 | 23.9 | 37.5 | 26.0 | 29.9 | at least 6 |
-| Words right, whole macro (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
+| Read margin ratio, lower of 2 samples | 24.5 | 12.5 | 28.1 | 19.4 | 20.8 | at least 6 |
+| Words right, whole macro, with a sleep and wake between the read passes (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
+| Words right, drawn slice alone (of 8) | 8 | 8 | 8 | 8 | 8 | at least 8 |
+| Sleep clamp level VSSC, footer testbench (mV) | 496.7 | no figure | 543.8 | 456.7 | 450.7 | 400 to 600 |
+| Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.333 | no figure | 0.297 | 0.418 | 0.398 | |
 
 | Characteristic | Value | Condition | Limit |
 |---|---|---|---|
-| Read energy per 4-bit access from VDDA | 2.216 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
-| Idle current from VDDA between reads | 393 nA | same run | |
-| Standby leakage, clock stopped | 4183 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
+| Read energy per 4-bit access from VDDA | 2.324 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Standby leakage, sleep, clock stopped | 988.7 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
 | Words right, whole pattern (of 60) | 60 | tt | at least 60 |
+| Hold SNM in sleep, load sources at 600 mV, worst of 30 samples | 250.2 mV | tt; 198.2 mV worst of ss_cold, ff_hot and sf_cold and 175.7 mV at fs_hot from `signoff sim signoff/doolatch.toml hold` after that run | at least 100 mV |
+| Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
+| Slice area | 930.09 um2 | | |
 
-The write misses its limit at ss_cold, ff_hot and sf_cold, and the standby leakage is more than four times its limit. Both stand in `signoff/pending` with their reasons. In 5 mismatch samples at ff_hot and 3 at sf_cold, a written cell reads back wrong, so this first cut does not write reliably at those corners. The read access time at tt is 7 ps above the 3 ns stretch goal.
+The read access at tt misses the 3 ns stretch goal, and the standby leakage misses the 500 nA stretch goal; neither gates the sign-off.
+
+## Read path
+
+The sense input levels are taken from a transistor read of one column through the schematic slice just before the sense enable rises, and the cell currents of the whole array are then taken with each bitline held at those levels (readpath). The offset is the spread of the decision thresholds of 32 copies of the extracted slice in each sample.
+
+| Figure, lower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Read bitline level just before SAE, higher (mV) | 107.3 | 72.3 | 140.1 | 81.1 | 94.5 |
+| Worst cell differential current of 256 cells, both states (uA) | 15.26 | 11.76 | 17.93 | 13.10 | 11.28 |
+| Offset sigma, 32 copies of the extracted slice, higher (uA) | 0.628 | 0.948 | 0.643 | 0.682 | 0.548 |
+| Offset mean, 32 copies, larger in size (uA) | -1.59 | -2.32 | -1.59 | -1.59 | -1.50 |
+| Sense stack headroom at regeneration, lower (mV) | 610.6 | 508.0 | 717.5 | 521.5 | 561.5 |
+
+The headroom is taken on the schematic slice, whose device thresholds can be probed. The offset of the extracted slice has a mean of -1.3 to -2.3 uA, two to three sigma, in every sample of every corner, so the drawn slice favours reading a 1. On the schematic slice the mean was -0.05 uA (ss_cold, 32 copies), so the cause is in the drawing, most likely the unequal coupling of BL and BLB to the column-select lines or of the latch nodes A and B to their neighbours; it is not analysed yet and stands in `signoff/pending`. The margin ratio divides the worst cell current by the sigma alone, as the specification defines it; with the mean added, the worst cell still keeps about 9 uA at ss_cold.
+
+## Write
+
+From the write testbench (four columns of 16 cells, row decoder, one extracted slice and the footer, 16 mismatch samples a corner, every written cell starting from the state opposite to its data). The lift is the highest data-line level in a write. Every written cell crossed 0.9 to 1.2 ns before WA fell (write testbench logs), and the 60 cells that were not written kept their data in every sample.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Data-line lift in a write, highest (mV) | 1017.8 | 806.5 | 1194.7 | 900.5 | 915.7 |
+| Lowest VDDC during the assist (mV) | 841.4 | 779.6 | 894.5 | 780.3 | 748.4 |
+| VDDC below VDDA at the wordline fall, worst (mV) | 5.55 | 4.94 | 6.39 | 3.91 | 7.62 |
+
+The assist costs the charge of one 3/2 um gate and the recharge of one column supply, about 60 fF through roughly 0.3 V, so some tens of femtojoules per written bit; it was not measured from a supply branch.
+
+## Sleep current
+
+From the standby testbench at ff_hot, 1.32 V, 85 C, each block's current from its own supply source, averaged over the last 200 ns of 12 us of sleep with the clock stopped.
+
+| Block | Current (nA) |
+|---|---|
+| Array (through the 16 column supplies) | 353.6 |
+| Row decoder | 98.1 |
+| Footer and clamp | 23.1 |
+| Slice 0 / 1 / 2 / 3 | 131.3 / 125.7 / 131.3 / 125.7 |
+| Total | 988.7 |
+
+## Layout
+
+The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 930.09 um2 (15.2 x 61.19 um). The four columns' clamps, pass gates and column-supply headers sit at the cell column pitch of 3.8 um, and the sense amplifier's input pair, loads and cross-coupled PMOS are drawn common-centroid with dummies. It is clean in the kit's DRC and LVS through the sign-off, and `layout/rules.py` measures the kit's rules LU.b and wide-metal spacing on it in the unit tests.
+
+![data path slice](img/datapath_layout.png)
+
+## Limitations
+
+- The sleep clamp's reference carries almost no current at -40 C, so the footer testbench finds no settled clamp level at ss_cold or at the fast and fast-slow processes at 1.32 V and -40 C, and retention in sleep is not shown there (`signoff/pending`).
+- The read energy keeps 7 % of margin to its limit, where 10 % is the plan's target.
+- The read-path model, the sequencer's cocotb testbench and its stock flow are not built yet (`signoff/pending`).
+- The crossings of `doc/crossings.md` were run before the latch wiring of the drawn slice was balanced; the slice's misses there are fixed and are now the row slice_read_cold_high_supply.

@@ -29,10 +29,10 @@ XAP0a assistb0 wal VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 XAP0b assistb0 pass0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XAN0a
 XAN0c assist0 assistb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ turns the header off within 50 ps
 XAP0c assist0 assistb0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XAN0c
-XH0 VDDC0 assist0 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ header: about 15 mV drop at the read current of one cell, restores the column within 1 ns
+XH0 VDDC0 assist0 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ header: back within 8 mV of VDDA one cycle after WA falls at every corner (write testbench); its drop under read current is not measured
 XAS0 VDDC0 assistb0 share0 VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ share switch: connects the discharged capacitor to the column supply during the assist
 XAR0 share0 assistb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the capacitor to ground outside the assist
-XAC0 VSS share0 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ share capacitor, about 50 fF of gate against 60 fF of column supply: drops VDDC by about 0.35 V
+XAC0 VSS share0 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ share capacitor against about 60 fF of column supply: VDDC falls by 0.30 to 0.43 V over the corners (write testbench)
 
 * column 1
 XEN1a eqb1 EQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0

@@ -8,7 +8,7 @@ XBN2 awake sleepb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XBP2 awake sleepb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ charges the 20 um footer gate in about 0.1 ns at ss_cold
 
 * footer
-XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold, so a write's load current moves VSSC by a few mV; minimum length, since a longer nmos leaks more in sleep
+XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV; not simulated; minimum length, since a longer nmos leaks more in sleep
 
 * Reference ladder. Seven equal pmos diodes, each in its own well with its bulk on its source,
 * share VDD equally at every corner, so r2 sits at 2/7 of VDD and each diode at 1/7.

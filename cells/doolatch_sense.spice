@@ -14,7 +14,8 @@ XSLN2 awake sleepb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.
 XSLP2 awake sleepb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XSLN2
 
 * input loads, on while awake: the data lines rest at ground and carry no current in standby.
-* Their gates go low in sleep, because 9 um2 of thin oxide at the full supply tunnels about 70 nA at ff_hot.
+* Their gates go low in sleep, because 9 um2 of thin oxide at the full supply tunnels about 70 nA at ff_hot
+* (estimate from the kit's 8 nA/um2 at 1.32 V and 85 C).
 XN1 DL awake VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ R_in 6.9 kohm at tt (5.5 to 9.7k), 4.5 um2 for matching
 XN2 DLB awake VSS VSS sg13_lv_nmos w=1.4u l=3.2u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ as XN1
 

@@ -356,46 +356,51 @@ def sense_amplifier(y):
     via(pre.strips[1], bar, 1, 3, "nth")
 
     # flip-flop row: separated nmos pairs below, cross-coupled pmos above
+    # The B pairs are split at their drain, so B sits on two end strips as A does. One shared B strip
+    # gave B 0.6 um2 less drain area than A and moved the offset by about -1.5 uA.
     core = Row(logic.vdd + 0.78, 2.0, 1.0, gap=1.8, below=0.95, above=0.95)
     dummy(core, 0.4, 2.0, 0.5, False)
     left = core.nmos(1.83, 2.0, [0.5, 0.26])
-    middle = core.nmos(3.9, 2.0, [0.26, 0.5, 0.5, 0.26])
-    right = core.nmos(7.49, 2.0, [0.26, 0.5])
-    dummy(core, 9.56, 2.0, 0.5, False)
+    middle_left = core.nmos(3.9, 2.0, [0.26, 0.5])
+    middle_right = core.nmos(middle_left.right + 0.25, 2.0, [0.5, 0.26])
+    right = core.nmos(middle_right.right + 0.25, 2.0, [0.26, 0.5])
+    dummy(core, right.right + 0.25, 2.0, 0.5, False)
+    b_strips = (middle_left.strips[2], middle_right.strips[0])
+    rect(METAL1, b_strips[0] - STRIP / 2, middle_left.middle - middle_left.span / 2,
+         b_strips[1] + STRIP / 2, middle_left.middle + middle_left.span / 2)
     tracks = [core.nb + 0.3, core.nb + 0.77, core.nb + 1.24, core.nb + 1.7]
     lower, upper = core.nt + 0.36, core.nt + 0.86
 
     # sael on the separating gates, below the pairs
     low = core.nb - 0.35
-    sael_gates = [left.gate_contact(1, low), middle.gate_contact(0, low),
-                  middle.gate_contact(3, low), right.gate_contact(0, low)]
+    sael_gates = [left.gate_contact(1, low), middle_left.gate_contact(0, low),
+                  middle_right.gate_contact(1, low), right.gate_contact(0, low)]
     hwire(METAL1, sael, sael_gates[-1], low)
     via(sael, low, 1, 2, "hv")
     vwire(METAL2, sael, logic.pt - 1.35, low)
 
     # sources of the pairs, data lines
-    for device, k, track in ((left, 1, 0), (right, 1, 0), (middle, 1, 1), (middle, 3, 1),
-                             (left, 2, 2), (right, 0, 2), (middle, 0, 3), (middle, 4, 3)):
-        via(device.strips[k], tracks[track], 1, 3, "nth" if track == 2 else "nbh")
-    hwire(METAL3, left.strips[1], right.strips[1], tracks[0])
-    hwire(METAL3, middle.strips[1], middle.strips[3], tracks[1])
-    to_trunk("DL", left.strips[2], tracks[2])
-    vwire(METAL2, middle.strips[4], tracks[1], tracks[3])
-    via(middle.strips[4], tracks[1], 2, 3, "vh")
-    to_trunk("DLB", middle.strips[4], tracks[1])
-    hwire(METAL3, right.strips[0], left.strips[2], tracks[2])
-    hwire(METAL3, middle.strips[4], middle.strips[0], tracks[3])
+    # The tracks run DL, sa, sb, DLB from the bottom, and all four span the pairs from the left sa
+    # strip, so sa sees DL as sb sees DLB. sb and both data lines carry stubs for this.
+    for device, k, track in ((left, 1, 1), (right, 1, 1), (middle_left, 1, 2), (middle_right, 1, 2),
+                             (left, 2, 0), (right, 0, 0), (middle_left, 0, 3), (middle_right, 2, 3)):
+        via(device.strips[k], tracks[track], 1, 3, "nbh")
+    start, end = left.strips[1], right.strips[1]
+    hwire(METAL3, start, end, tracks[1])
+    hwire(METAL3, start, end, tracks[2])
+    to_trunk("DL", start, tracks[0])
+    to_trunk("DLB", start, tracks[3])
 
     # A: drains of N5, gates of N6; B: drain of N6, gates of N5
     # A and B change gap tracks at the middle, so each has half its run on the lower track beside the
     # data lines and the loads of the two latch nodes stay equal
     drain_via = core.nt - 0.25
-    x_drain = middle.strips[2]
+    x_drain = (b_strips[0] + b_strips[1]) / 2
     for x, track in ((left.strips[0], upper), (right.strips[2], lower)):
         via(x, drain_via, 1, 2, "nv")
         vwire(METAL2, x, drain_via, track)
         via(x, track, 2, 3, "vh")
-    a_left, a_right = middle.gate_contact(1, upper, -0.1), middle.gate_contact(2, lower, 0.1)
+    a_left, a_right = middle_left.gate_contact(1, upper, -0.1), middle_right.gate_contact(0, lower, 0.1)
     b_left, b_right = left.gate_contact(0, lower), right.gate_contact(1, upper)
     for x, track in ((a_left, upper), (a_right, lower), (b_left, lower), (b_right, upper)):
         via(x, track, 1, 3, "nth")
@@ -404,30 +409,33 @@ def sense_amplifier(y):
     hwire(METAL3, b_left, x_drain, lower)
     hwire(METAL3, x_drain, b_right, upper)
 
-    # cross-coupled pmos, ABBA around the shared supply strips
+    # cross-coupled pmos, ABBA around the shared supply strips, split at B as the nmos pairs are
     dummy(core, 2.23, 1.0, 0.5, True)
-    pair = core.pmos(3.66, 1.0, 0.5, nf=4)
-    dummy(core, 7.73, 1.0, 0.5, True)
-    pair.strip_to(1, core.vdd)
-    pair.strip_to(3, core.vdd)
-    p_a, p_b = pair.y + 0.2, pair.y + 0.8
-    for k, track in ((0, p_a), (4, p_a), (2, p_b)):
-        via(pair.strips[k], track, 1, 3, "nbh")
-    hwire(METAL3, pair.strips[0], x_a, p_a)
-    hwire(METAL3, pair.strips[2], x_b, p_b)
+    pair_left = core.pmos(3.66, 1.0, 0.5, nf=2)
+    pair_right = core.pmos(middle_right.x, 1.0, 0.5, nf=2)
+    dummy(core, pair_right.right + 0.25, 1.0, 0.5, True)
+    pair_left.strip_to(1, core.vdd)
+    pair_right.strip_to(1, core.vdd)
+    rect(METAL1, b_strips[0] - STRIP / 2, pair_left.middle - pair_left.span / 2,
+         b_strips[1] + STRIP / 2, pair_left.middle + pair_left.span / 2)
+    p_a, p_b = pair_left.y + 0.2, pair_left.y + 0.8
+    for x, track in ((pair_left.strips[0], p_a), (pair_right.strips[2], p_a), (x_drain, p_b)):
+        via(x, track, 1, 3, "nbh")
+    hwire(METAL3, pair_left.strips[0], x_a, p_a)
+    hwire(METAL3, x_drain, x_b, p_b)
 
     # the gates of P2 continue the poly of the N6 gates below
-    for k in (1, 2):
-        rect(POLY, middle.gates[k] - 0.25, core.nt, middle.gates[k] + 0.25, pair.y)
+    for gate in (middle_left.gates[1], middle_right.gates[0]):
+        rect(POLY, gate - 0.25, core.nt, gate + 0.25, pair_left.y)
     b_level = core.pb - 0.35
-    for k, track in ((0, lower), (3, upper)):
-        x = pair.gate_contact(k, b_level)
+    for device, k, track in ((pair_left, 0, lower), (pair_right, 1, upper)):
+        x = device.gate_contact(k, b_level)
         via(x, b_level, 1, 2, "nv")
         vwire(METAL2, x, b_level, track)
         via(x, track, 2, 3, "vh")
-    for k, track in ((0, upper), (4, lower)):
-        vwire(METAL2, pair.strips[k], p_a, track)
-        via(pair.strips[k], track, 2, 3, "vh")
+    for x, track in ((pair_left.strips[0], upper), (pair_right.strips[2], lower)):
+        vwire(METAL2, x, p_a, track)
+        via(x, track, 2, 3, "vh")
     via(x_drain, drain_via, 1, 2, "nv")
     vwire(METAL2, x_drain, drain_via, p_b)
     for track in (lower, upper):

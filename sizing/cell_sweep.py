@@ -50,14 +50,14 @@ def device(name, drain, gate, source, bulk, model, width, length):
 
 def cell_netlist(sizes):
     return "\n".join([
-        ".subckt doolatch_halfcell Q QB WL BL VDD VSS",
-        device("P", "Q", "QB", "VDD", "VDD", "sg13_lv_pmos", *sizes["driver"]),
-        device("N", "Q", "QB", "VSS", "VSS", "sg13_lv_nmos", *sizes["load"]),
+        ".subckt doolatch_halfcell Q QB WL BL VDDC VSSC VSS",
+        device("P", "Q", "QB", "VDDC", "VDDC", "sg13_lv_pmos", *sizes["driver"]),
+        device("N", "Q", "QB", "VSSC", "VSS", "sg13_lv_nmos", *sizes["load"]),
         device("A", "BL", "WL", "Q", "VSS", "sg13_lv_nmos", *sizes["access"]),
         ".ends",
-        ".subckt doolatch_bitcell WL BL BLB VDD VSS",
-        "XL Q QB WL BL VDD VSS doolatch_halfcell",
-        "XR QB Q WL BLB VDD VSS doolatch_halfcell",
+        ".subckt doolatch_bitcell WL BL BLB VDDC VSSC VSS",
+        "XL Q QB WL BL VDDC VSSC VSS doolatch_halfcell",
+        "XR QB Q WL BLB VDDC VSSC VSS doolatch_halfcell",
         ".ends",
     ])
 
@@ -157,8 +157,8 @@ def butterflies(folder, sizes, corner, samples, bitline_q=0.0, bitline_qb=0.0):
         cell_netlist(sizes), f"VDD vdd 0 {vdd}", f"VWL wl 0 {vdd}", "VIN in 0 0",
         f"VBLQ blq 0 {bitline_q}", f"VBLQB blqb 0 {bitline_qb}"]
     for index in range(count):
-        lines += [f"XQ{index} q{index} in wl blq vdd 0 doolatch_halfcell",
-                  f"XQB{index} qb{index} in wl blqb vdd 0 doolatch_halfcell"]
+        lines += [f"XQ{index} q{index} in wl blq vdd 0 0 doolatch_halfcell",
+                  f"XQB{index} qb{index} in wl blqb vdd 0 0 doolatch_halfcell"]
     vectors = " ".join(f"v(q{index}) v(qb{index})" for index in range(count))
     name = f"snm_{corner}_{samples}_{bitline_q:g}_{bitline_qb:g}"
     run(folder, name, lines + control(f"save {vectors}", f"dc vin 0 {vdd} {SWEEP_STEP}",
@@ -192,7 +192,7 @@ def write_trip(folder, sizes, corner, samples):
         cell_netlist(sizes), f"VDD vdd 0 {vdd}", f"VWL wl 0 {vdd}", f"VBL bl 0 pwl(0 0 {RAMP_TIME} {vdd})",
         ".option method=gear reltol=1e-4"]
     for index in range(count):
-        lines += [f"XC{index} wl bl 0 vdd 0 doolatch_bitcell",
+        lines += [f"XC{index} wl bl 0 vdd 0 0 doolatch_bitcell",
                   f".ic v(xc{index}.q)=0 v(xc{index}.qb)={vdd}"]
     vectors = " ".join(f"v(xc{index}.q) v(xc{index}.qb)" for index in range(count))
     name = f"trip_{corner}_{samples}"
@@ -221,7 +221,7 @@ def read_current(folder, sizes, corner, samples):
         cell_netlist(sizes), f"VDD vdd 0 {vdd}", "VWL wl 0 0"]
     for index in range(count):
         lines += [f"VBL{index} bl{index} 0 0", f"VBLB{index} blb{index} 0 0",
-                  f"XC{index} wl bl{index} blb{index} vdd 0 doolatch_bitcell",
+                  f"XC{index} wl bl{index} blb{index} vdd 0 0 doolatch_bitcell",
                   f".nodeset v(xc{index}.q)={vdd} v(xc{index}.qb)=0"]
     vectors = " ".join(f"i(vbl{index}) i(vblb{index}) v(xc{index}.q) v(xc{index}.qb)" for index in range(count))
     name = f"iread_{corner}_{samples}"
@@ -243,7 +243,7 @@ def hold_leakage(folder, sizes, corner, samples):
     count = max(samples, 1)
     lines = header("cell standby leakage", process, temp, samples > 0) + [cell_netlist(sizes)]
     for index in range(count):
-        lines += [f"VDD{index} vdd{index} 0 {vdd}", f"XC{index} 0 0 0 vdd{index} 0 doolatch_bitcell",
+        lines += [f"VDD{index} vdd{index} 0 {vdd}", f"XC{index} 0 0 0 vdd{index} 0 0 doolatch_bitcell",
                   f".ic v(xc{index}.q)={vdd} v(xc{index}.qb)=0"]
     vectors = " ".join(f"i(vdd{index}) v(xc{index}.q) v(xc{index}.qb)" for index in range(count))
     name = f"leak_{corner}_{samples}"
@@ -305,7 +305,7 @@ def candidate(sizes, samples):
 def array_loads(folder, corner):
     process, vdd, temp = CORNERS[corner]
     ports = ([f"wl{row}" for row in range(16)] + [f"bl{column}" for column in range(16)]
-             + [f"blb{column}" for column in range(16)] + ["vdd", "0"])
+             + [f"blb{column}" for column in range(16)] + ["vdd"] * 16 + ["0", "0"])
     lines = header("array loads", process, temp, False) + [
         f".include {ROOT}/cells/doolatch_array.spice", "XA " + " ".join(ports) + " doolatch_array",
         f"VDD vdd 0 {vdd}", f"VWL0 wl0 0 pwl(0 0 2n 0 3n {vdd})", f"VBL0 bl0 0 pwl(0 0 0.5n 0 1.5n {LIFT})"]

@@ -7,7 +7,7 @@ Doolatch row decoder testbench: every address in turn, each wordline must rise a
 .include benches/rowdec_fixture.inc
 .option method=gear reltol=1e-3
 
-XDUT a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
+XDUT a0 a1 a2 a3 wlen sleep_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
 
 .control
 set num_threads=1

@@ -1,16 +1,16 @@
-rowdec check: every address, wordline timing, wrong-wordline peak, standby leakage
+rowdec check: every address, wordline timing, wrong-wordline peak, awake idle leakage
 .include build/kit_stdcells.spice
 
 .include benches/rowdec_fixture.inc
 
-XDUT a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
+XDUT a0 a1 a2 a3 wlen sleep_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
 
 .option method=gear reltol=1e-4
 .save v(wlen) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(xdut.vdrv) i(VDD)
 
 .control
 set num_threads=1
-* standby at address 0, from the operating point
+* awake idle at address 0, from the operating point; the header is on while SLEEP_N is high
 op
 let leakage_na = -i(VDD) * 1e9
 let vdrv_standby_mv = v(xdut.vdrv) * 1e3

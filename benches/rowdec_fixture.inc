@@ -22,6 +22,9 @@ XB2 a2 a2_in vddd 0 sg13g2_buf_2
 XB3 a3 a3_in vddd 0 sg13g2_buf_2
 XBEN wlen wlen_in vddd 0 sg13g2_buf_2
 
+* awake throughout, since the fixture has no sleep
+XBSLEEP sleep_n vddd vddd 0 sg13g2_buf_2
+
 * 16 cells of 32 access gates and 16 pitches of wire, upper estimate
 CW0 wl0 0 60f
 CW1 wl1 0 60f

@@ -53,7 +53,7 @@ XDUT clk rst_n cen wen sleep a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 busy row0 row1 row2 r
 
 * loads: the row decoder on ROW and WLEN, one kit inverter standing in for
 * each other block's input buffer
-XROWDEC row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
+XROWDEC row0 row1 row2 row3 wlen sleep_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 doolatch_rowdec
 XLEQ0 eq0_b eq0 vdd 0 sg13g2_inv_2
 XLEQ1 eq1_b eq1 vdd 0 sg13g2_inv_2
 XLEQ2 eq2_b eq2 vdd 0 sg13g2_inv_2

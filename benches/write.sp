@@ -33,7 +33,7 @@ XBWA WA STIM_WA VDDD 0 sg13g2_buf_2
 XBSLEEP SLEEP_N VDDD VDDD 0 sg13g2_buf_2
 
 * row decoder
-XROW A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA 0 doolatch_rowdec
+XROW A0 A1 A2 A3 WLEN SLEEP_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA 0 doolatch_rowdec
 
 * wordline load of the other twelve columns (wire and two access gates, 6 fF each), bitline wire of 16 rows (1.68 fF each)
 CWL0 WL0 0 73f

@@ -2,7 +2,7 @@
 + DATA0 DATA1 DATA2 DATA3 Q0 Q1 Q2 Q3 VDDA VSS
 
 * wordlines
-Xrowdec ROW0 ROW1 ROW2 ROW3 WLEN
+Xrowdec ROW0 ROW1 ROW2 ROW3 WLEN SLEEP_N
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS doolatch_rowdec
 
 * cells

@@ -49,10 +49,10 @@ XN3 WL WL_B VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68
 XP3 WL WL_B VDRV VDD sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 .ends doolatch_rowdec_row
 
-.subckt doolatch_rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt doolatch_rowdec A0 A1 A2 A3 WLEN SLEEP_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * wlen buffer
-* about 11 fF on the sequencer output together with the header inverter
+* about 7 fF on the sequencer output, estimated from the gate area
 XN1 WLEN_B WLEN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * on in standby; its rise starts the wordline fall
 XP1 WLEN_B WLEN VDD VDD sg13_lv_pmos w=3.5u l=0.13u ad=1.19p as=1.19p pd=7.68u ps=7.68u
@@ -63,16 +63,15 @@ XP2 WLEN_BUF WLEN_B VDD VDD sg13_lv_pmos w=4.5u l=0.2u ad=1.53p as=1.53p pd=9.68
 CWLEN WLEN_BUF VSS 5f
 
 * wordline header
-* The line and wordline drivers take their supply VDRV through one header,
-* which is off in standby. Their leakage then sees the header in series, and
-* VDRV settles below VDD in standby (35 mV at ss_cold, 230 mV at ff_hot).
-* The header gate is driven from WLEN itself so that VDRV is restored before
-* the predecode lines rise.
-* one stage after WLEN, ahead of the predecoders
-XN3 HEADER_B WLEN VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* header turn-off is not timed
-XP3 HEADER_B WLEN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* one wordline and two predecode lines at a time, about 0.1 V droop at ss_cold
+* The line and wordline drivers take their supply VDRV through one header that
+* follows SLEEP_N, so it is on whenever the macro is awake and its gate does not
+* switch on an access. In sleep the drivers' leakage sees the header in series,
+* and VDRV settles below VDD (35 mV at ss_cold, 230 mV at ff_hot).
+* VDRV within 10 mV of VDD 0.33 ns after SLEEP_N rises at ss_cold, simulated
+XN3 HEADER_B SLEEP_N VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* header turn-off at sleep entry is not timed
+XP3 HEADER_B SLEEP_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* one wordline and two predecode lines at a time, VDRV dips 83 mV at ss_cold (rowdec_check)
 XP4 VDRV HEADER_B VDD VDD sg13_lv_pmos w=60u l=0.13u ad=20.4p as=20.4p pd=120.7u ps=120.7u
 * rail along the 16 rows, estimated
 CVDRV VDRV VSS 10f

@@ -17,12 +17,12 @@ Off currents are at ff, 1.32 V, 85 C with the drain at the supply, on currents a
 
 ## Fix
 
-The 16 wordline drivers and the 8 predecode line drivers take their supply VDRV through one 60 um PMOS header, which WLEN turns on through one inverter. In standby the header is off, and the leakage of those 24 PMOS runs through it in series, which leaves 1.0 nA at ff_hot. Every NMOS stays at 0.13 um. The WLEN buffer's PMOS, the only large PMOS that is off in standby and not behind the header, is at 0.2 um.
+The 16 wordline drivers and the 8 predecode line drivers take their supply VDRV through one 60 um PMOS header. It was first switched by WLEN and now follows SLEEP_N (note "Access energy of the row decoder"), so it is on whenever the macro is awake. In sleep the header is off, and the leakage of those 24 PMOS runs through it in series, which leaves 1.0 nA at ff_hot. Every NMOS stays at 0.13 um. The WLEN buffer's PMOS, the only large PMOS that is off in standby and not behind the header, is at 0.2 um.
 
 The header costs about 60 ps of WLEN to wordline delay at ss_cold, because VDRV dips to 0.97 V while a wordline and two predecode lines charge. That comparison, like the first sizing above, was made with decks run by hand during sizing and is not repeated by a committed testbench.
 
-What remains at ff_hot is 98 nA, independent of the address held. Most of it is NMOS gate tunnelling and the off stacks of the 16 NAND2 gates. The rowdec_check testbench gives it from an operating point with WLEN low.
+What remains at ff_hot is 98 nA, independent of the address held. Most of it is NMOS gate tunnelling and the off stacks of the 16 NAND2 gates. The standby testbench gives it in sleep (98.08 nA at ff_hot with the header on SLEEP_N). The rowdec_check testbench takes its operating point awake, so since the header follows SLEEP_N it prints the awake idle current (97.8 nA at ff_hot before the change, 890 nA after).
 
 ## Hazard for a transient measurement
 
-In standby VDRV settles below VDD (35 mV at ss_cold, 175 mV at tt and 230 mV at ff_hot). Right after an access VDRV is at VDD, and the drivers discharge it instead of drawing from VDD. Idle current taken from a transient in that window reads low, but by at most the header's own current of about 1 nA.
+In sleep VDRV settles below VDD (35 mV at ss_cold, 175 mV at tt and 230 mV at ff_hot). Right after an access VDRV is at VDD, and the drivers discharge it instead of drawing from VDD. Idle current taken from a transient in that window reads low, but by at most the header's own current of about 1 nA.

@@ -9,7 +9,10 @@ Doolatch macro testbench: checkerboard and inverse on rows 0 and 15 across all s
 .include benches/stimulus/array_ic_macro.inc
 .include benches/stimulus/macro.inc
 * KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
-.option method=gear reltol=1e-3 klu
+* Trapezoidal steps at reltol 2e-3 took a third less CPU than gear at 1e-3 on the whole deck at tt,
+* and moved the access time by 8 ps at tt and 11 ps at ss_cold and the swing by 0.5 mV
+* (note "Simulation time of the whole macro").
+.option method=trap reltol=2e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

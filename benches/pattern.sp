@@ -8,7 +8,8 @@ Doolatch pattern testbench: checkerboard and inverse on every row at select 0 an
 .include benches/stimulus/pattern_1.inc
 .include benches/stimulus/array_ic_core.inc
 * KLU: the sparse solver's factor time dominated at ss_cold (note "Simulation time of the whole macro")
-.option method=gear reltol=1e-3 klu
+* as the macro testbench: trapezoidal steps at reltol 2e-3 (note "Simulation time of the whole macro")
+.option method=trap reltol=2e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

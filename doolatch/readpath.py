@@ -158,7 +158,9 @@ def printed(log, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="read margin of the array against the sense offset")
     parser.add_argument("--copies", type=int, default=32)
-    parser.add_argument("--steps", type=int, default=7)
+    # Six steps leave each threshold within 0.125 uA of its estimate, which by estimate adds about
+    # 1 % to the smallest sigma seen (0.53 uA); a seventh step cost a seventh of the run.
+    parser.add_argument("--steps", type=int, default=6)
     parser.add_argument("--span-ua", type=float, default=8.0)
     arguments = parser.parse_args(argv)
     try:

@@ -150,7 +150,8 @@ def build(bench, operations, energy_window_ns):
             cycle += WRITE_CYCLES
         elif operation[0] == "sleep":
             cycle += SLEEP_CYCLES + WAKE_CYCLES
-        elif bench == "energy":
+        elif bench == "energy" and operation[0] == "read":
+            # only the counted reads get the 20 MHz window; the primer read needs none
             cycle += round(energy_window_ns / PERIOD_NS)
         else:
             cycle += READ_CYCLES

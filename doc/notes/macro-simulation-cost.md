@@ -24,3 +24,23 @@ With KLU (`.option klu`) the same 20 ns at ss_cold took 126 CPU-s, and at tt 142
 ## Measured after both changes
 
 The whole run of `.ci/run` on a fresh clone of commit 7517cb1 (2026-12-24) took 39 minutes of wall time and 239 CPU minutes on 8 cores. The macro testbench took 18 to 24 minutes a corner, 107 CPU minutes in all, against 40 in the plan's budget. The whole run is still 20% over the plan's 200 CPU minutes, and that stands in `signoff/pending`. The README has the table for each testbench.
+
+## Integration method and tolerance
+
+The whole run of 067a3f3 took 351 CPU minutes, 153 of them in the macro testbench, against the plan's 200 for everything. Whole-macro decks were therefore rerun at tt on 373f1f8 with other options, five side by side on the 8 cores, each from its own clone of the deck and configuration (build/cpu, not committed).
+
+| Options | CPU (s) | Time points | access_ns | swing_mv | words_ok |
+|---|---|---|---|---|---|
+| gear, reltol 1e-3 (before) | 1674 | 12020 | 3.0831 | 309.08 | 16 |
+| trapezoidal, reltol 1e-3 | 1231 | | 3.0828 | 308.95 | 16 |
+| trapezoidal, reltol 2e-3 | 1123 | 8632 | 3.0911 | 309.55 | 16 |
+| gear, reltol 2e-3, trtol 14 | 1223 | | 3.0763 | 310.95 | 16 |
+| trapezoidal, reltol 2e-3, trtol 14 | 1072 | 8126 | 3.0904 | 308.55 | 16 |
+| trapezoidal, reltol 2e-3, chgtol 1e-13 | 1066 | | 3.0933 | 309.41 | 16 |
+| trapezoidal, reltol 3e-3 | 1082 | 8379 | 3.0868 | 307.74 | 16 |
+| trapezoidal, reltol 2e-3, step cap 100 ps | 1291 | 7737 | 3.0958 | 310.40 | 16 |
+| trapezoidal, reltol 2e-3, step cap 200 ps | 1311 | 7717 | 3.0959 | 311.05 | 16 |
+
+At ss_cold, trapezoidal at reltol 2e-3 took 962 CPU-s and gave 3.7863 ns against 3.797 ns from gear at 1e-3 in the sign-off run. The time points come evenly at about 34 a nanosecond with trapezoidal steps, bunched at the clock edges, whatever the macro is doing, and a wider step cap removes only a tenth of them while each takes longer. The macro and pattern testbenches now use trapezoidal steps at reltol 2e-3. The pattern at tt then took 36 CPU minutes for its three segments (about 60 before) and read 60 of 60 words.
+
+The write testbench keeps gear at reltol 1e-3. On four mismatch samples at ff_hot its worst rail gap was 4.34 % at that setting, 4.19 % with trapezoidal steps at 1e-3 (no faster), 3.82 % with trapezoidal steps at 2e-3 (a third faster) and 4.66 % with gear at 1e-4. The looser settings read low on the binding figure, and the default already reads about 0.3 % of the supply low against 1e-4.

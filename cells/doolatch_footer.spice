@@ -8,25 +8,23 @@ XBN2 awake sleepb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XBP2 awake sleepb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ charges the 20 um footer gate in about 0.1 ns at ss_cold
 
 * footer
-XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV; not simulated; minimum length, since a longer nmos leaks more in sleep
+XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV (not simulated); wake 0.46 ns at ss_cold in the footer testbench; minimum length, since a longer nmos leaks more in sleep
 
-* Reference ladder. Seven equal pmos diodes, each in its own well with its bulk on its source,
-* share VDD equally at every corner, so r2 sits at 2/7 of VDD and each diode at 1/7.
-XR1 r6 r6 VDD VDD sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1/7 of VDD in weak inversion: 2.7 nA at ff_hot, 8 um2 for matching
-XR2 r5 r5 r6 r6 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
-XR3 r4 r4 r5 r5 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
-XR4 r3 r3 r4 r4 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
-XR5 r2 r2 r3 r3 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
-XR6 r1 r1 r2 r2 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
-XR7 VSS VSS r1 r1 sg13_lv_pmos w=1u l=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XR1
+* Reference string. Three pmos diodes, each in its own well, and the nmos mirror diode XC2 share
+* VDD, so each pmos sits near a third of VDD less XC2's 0.04 to 0.18 V. That deep the string still
+* carries 15 pA at ss_cold, well above the solver's tolerances and junction leakage. The pmos are
+* single 10 um gates, because stacks of them found no direct operating point in ngspice.
+XR1 r2 r2 VDD VDD sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ least width over the PCell's longest gate: 15 pA at ss_cold, 23 nA at ff_hot (simulated)
+XR2 r1 r1 r2 r2 sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XR1
+XR3 mirror mirror r1 r1 sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XR1
 
-* follower bias, four ladder currents
-XC1 mirror r6 VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ four times XR1 at the same gate voltage
-XC2 mirror mirror VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum length: a long nmos leaks more than the 0.8 nA it must mirror at fs_hot
-XC3 follow mirror VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XC2
+* follower bias
+XC2 mirror mirror VSS VSS sg13_lv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wide, so it takes little of the string's voltage and the string keeps 15 pA at ss_cold (simulated)
+XC3 follow mirror VSS VSS sg13_lv_nmos w=1.5u l=10u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5 of XC2 by width, 1.5 to 2 by simulation, so XS runs at about twice the string's current density
 
-* Clamp. XS follows r2 one ladder step up at half the ladder's current density, and drives the
-* shunt XK through its drain, so the array's leakage flows in XK and not in XS.
-XS follow r2 VSSC VSSC sg13_lv_pmos w=8u l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ twice XC1 for half its density, about 20 mV below 3/7 of VDD to centre the window; own well on VSSC
-XK VSSC follow VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ sinks 1 uA with its gate 0.3 V below VSSC at ff_hot and a few nA at the cold corners
+* Clamp. XS has its gate on VSS and its well on VDD. At the string's current density its
+* source-gate voltage is that of a string diode plus its body effect, about 0.1 V, so VSSC sits
+* near VDD/3 + 0.1 V at every corner. XK takes the array's leakage through XS's drain.
+XS follow VSS VSSC VDD sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same device as XR1, so that VSSC tracks the string; 1.5 um2 of gate, about 12 fF by estimate, keeps the follow node fast at the cold bias
+XK VSSC follow VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ sinks the array's 0.3 uA at ff_hot with its gate 0.16 V above VSS (reduced testbench)
 .ends

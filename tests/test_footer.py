@@ -84,6 +84,28 @@ def test_stored_pattern_reads_both_states():
     assert 0 < sum(pattern.values()) < 256
 
 
+def test_both_low_guesses_are_read():
+    # the short case still stores its low nodes at 0
+    with pytest.raises(MeasureError, match="200 of 256"):
+        post.stored_pattern(CASES / "footer_pattern_short.sp")
+    pattern = post.stored_pattern(CASES / "footer_pattern.sp")
+    assert pattern[3] is True and pattern[2] is False
+
+
+@pytest.mark.parametrize("line", [
+    ".nodeset v(xarray.xr0c0.q)={vdd} v(xarray.xr0c0.qb)={vdd}",
+    ".nodeset v(xarray.xr0c0.q)={vssc_guess} v(xarray.xr0c0.qb)={vssc_guess}",
+    ".nodeset v(xarray.xr0c0.q)={vdd} v(xarray.xr0c0.qb)={vddd}",
+])
+def test_cell_without_one_high_and_one_low_node_fails(tmp_path, line):
+    lines = (CASES / "footer_pattern.sp").read_text().splitlines()
+    assert lines[0].startswith(".nodeset v(xarray.xr0c0.q)")
+    deck = tmp_path / "pattern.sp"
+    deck.write_text("\n".join([line] + lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="r0c0 is not stored"):
+        post.stored_pattern(deck)
+
+
 def test_short_pattern_fails():
     with pytest.raises(MeasureError, match="200 of 256"):
         post.stored_pattern(CASES / "footer_pattern_short.sp")

@@ -14,6 +14,7 @@ ROWS = 16
 COLUMNS = 16
 WAKE_LIMIT = 0.05
 SETTLED_TOLERANCE = 2e-3
+LOW_GUESSES = ("0", "vssc_guess")
 
 NODESET = re.compile(r"\.nodeset\s+v\((\S+?)\.xr(\d+)c(\d+)\.q\)=\{(\w+)\}\s+v\(\S+?\.qb\)=\{(\w+)\}", re.IGNORECASE)
 
@@ -26,7 +27,7 @@ def stored_pattern(deck):
     pattern = {}
     for match in NODESET.finditer(deck.read_text()):
         row, col, q, qb = int(match[2]), int(match[3]), match[4].lower(), match[5].lower()
-        if {q, qb} != {"vdd", "0"}:
+        if {q, qb} not in ({"vdd", low} for low in LOW_GUESSES):
             raise MeasureError(f"{deck}: cell r{row}c{col} is not stored as one high and one low node")
         pattern[ROWS * row + col] = q == "vdd"
     if sorted(pattern) != list(range(ROWS * COLUMNS)):

@@ -2,12 +2,22 @@
 
 ## Finding
 
-The footer testbench gives no figure for clamp_mv (rows sleep_clamp_low and sleep_clamp_high) at two crossings, ff at 1.32 V and -40 C and fs at 1.32 V and -40 C. Its measurement stops because all 256 cells have lost their stored state in sleep (Q - QB below 2 pV in every cell). VSSC is 598 mV at ff and 581 mV at fs, inside the 400 to 600 mV window, but the supply draws 110 uA at ff and 33 uA at fs, against about 1 nA at ss, 1.32 V and -40 C, where every cell holds 759 mV of spread and the clamp is at 560.6 mV.
+With the first clamp, the footer testbench gave no figure for clamp_mv (rows sleep_clamp_low and sleep_clamp_high) at two crossings, ff at 1.32 V and -40 C and fs at 1.32 V and -40 C. All 256 cells had lost their stored state in sleep (Q - QB below 2 pV in every cell), with VSSC at 598 mV at ff and 581 mV at fs and the supply drawing 110 uA and 33 uA. At ss, 1.32 V and -40 C the same testbench held every cell, with the clamp at 560.6 mV.
 
 ## Cause
 
-At both failing crossings the direct operating point in sleep did not converge and ngspice fell back to dynamic gmin stepping, which settled every cell at its symmetric point (Q = QB) with current flowing through both inverters. At ss, 1.32 V and -40 C no gmin stepping was needed and the cells kept the stored pattern. The testbench version run here takes its sleep state from one operating point with the stored pattern as nodesets, and the fallback loses those nodesets, as in the note "Operating point of the sleeping array at ss_cold". Whether the cells would hold their data at these conditions in a real sleep entry was therefore not measured. A transient sleep entry from the awake state, or a stepped approach to sleep, was not tried.
+At both failing crossings the direct operating point did not converge, and ngspice fell back to dynamic gmin stepping, which settled every cell at its symmetric point (Q = QB) with current through both inverters. The clamp's reference ladder carried well under 1 pA there, as at ss_cold (note "Operating point of the sleeping array at ss_cold").
+
+The testbench also guessed each cell's low node and VSSC at 0 V, while in sleep they settle near 0.5 V. From that start the half-supply clamp needed gmin stepping at fs, 1.32 V, -40 C, and at sf, 1.32 V, 85 C the direct solution converged onto the metastable state itself. The absence of gmin stepping in the log is therefore not enough, and the post's check of every cell is needed.
 
 ## Fix
 
-Not fixed yet. The footer and clamp circuit were not changed.
+The clamp takes its reference from a string of three single 0.15/10 um pmos diodes and the mirror diode, with at least 15 pA in every branch at ss_cold, and the testbench guesses each low node and VSSC at 0.5 V. The direct operating point converged with every cell held at all three -40 C, 1.32 V crossings, and no log shows gmin or source stepping:
+
+| Crossing | Options of `signoff sim signoff/doolatch.toml footer` | clamp_mv | wake_ns | sleep_na |
+|---|---|---|---|---|
+| ss, 1.32 V, -40 C | `--corner ss_cold --at vdd=1.32 --at vddd=1.32` | 512.8 | 0.326 | 1.625 |
+| ff, 1.32 V, -40 C | `--corner ff_hot --at temp=-40` | 512.3 | 0.271 | 34.93 |
+| fs, 1.32 V, -40 C | `--corner fs_hot --at vdd=1.32 --at vddd=1.32 --at temp=-40` | 515.5 | 0.301 | 12.13 |
+
+The other corners and crossings are in the note "Operating point of the sleeping array at ss_cold". Sleep entry from the awake state was simulated at ss_cold and tt only (note "Clamp relaxation at sleep entry").

@@ -67,3 +67,8 @@ check: setup generated netlists test signoff
 
 clean:
 	rm -rf build
+
+# the sequencer through the kit's OpenROAD flow, both Liberty corners
+.PHONY: seqflow
+seqflow: build/doolatch_sequencer.v
+	$(PYTHON_BASE) scripts/seqflow.py

@@ -79,3 +79,8 @@ sequencer-selfcheck: build/sequencer_tb.vvp build/sequencer_tb_long.vvp build/se
 	grep -qx PASS build/sequencer_tb_late.log
 	vvp -n build/sequencer_tb_gate.vvp | tee build/sequencer_tb_gate.log
 	grep -qx PASS build/sequencer_tb_gate.log
+
+# the cocotb testbench against the phase table and the reset test, in build/seqbench
+.PHONY: sequencer-bench
+sequencer-bench:
+	.venv/bin/python rtl/tb/seqbench.py

@@ -2,7 +2,9 @@
 # system packages and the Python environment that the flow uses
 set -euo pipefail
 
-packages=(make python3-venv python3-pip patch)
+# cocotb loads the shared runtime of the Python that the environment is made from
+runtime="libpython$(/usr/bin/python3 -c 'import sys; print("%d.%d" % sys.version_info[:2])')"
+packages=(make python3-venv python3-pip patch "$runtime")
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")
@@ -16,7 +18,7 @@ if [ "${#missing[@]}" -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys openroad signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" ] ||

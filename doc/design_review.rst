@@ -49,7 +49,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - serious
      - Capture bank on a gated clock, one-hot phases with registered outputs, fanout of
        at most four per flip-flop.
-     - sequencer_slack_slow and sequencer_slack_fast (not built yet, listed).
+     - sequencer_slack_slow and sequencer_slack_fast from the stock flow
+       (``scripts/seqflow.py``); the slow corner misses by 0.31 ns (listed).
    * - R5
      - The plan's CI time was 354 CPU minutes with the planted faults.
      - serious
@@ -91,20 +92,22 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        synchronised.
      - minor
      - Every flip-flop reset, release through two flip-flops.
-     - sequencer_reset (not built yet, listed).
+     - sequencer_reset: the Icarus reset test drives every input to X during reset.
    * - R11
      - The corners miss slow and hot, and fast and cold.
      - minor
      - Runs at the crossings outside CI (``scripts/crossings.py``, table in
        ``doc/crossings.md``). The drawn slice read every bit as 1 at ff and fs, 1.32 V,
        -40 C until its latch wiring was balanced; that case is now the row
-       slice_read_cold_high_supply. The footer gives no clamp level there (listed).
+       slice_read_cold_high_supply. The sleep clamp's new bias string holds VSSC at
+       every crossing.
      - the crossing runs; slice_read_cold_high_supply in the data path configuration.
    * - R12
      - The clock could stop in the middle of an access, leaving the wordline on.
      - minor
      - BUSY, and the rule that CLK runs while BUSY is high, except in sleep (case R15).
-     - the sequencer self-check; the cocotb case is not built yet (listed).
+     - the sequencer self-check and the cocotb testbench (clock stopped in sleep at
+       either level), row sequencer_bench.
    * - R13
      - The write was judged while the wordline was still on.
      - minor
@@ -131,7 +134,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - BUSY resets high, is registered high from the accepting edge, and falls only once
        the synchronised reset is released and the next edge can accept.
      - the sequencer self-check in Icarus, run by ``make test`` on the RTL, with longer
-       phases and on the synthesised netlist; the cocotb case is not built yet.
+       phases and on the synthesised netlist; the cocotb testbench's BUSY rule (row
+       sequencer_bench), which the planted fault sequencer_busy_early_write breaks.
    * - S3
      - The model comparison leaves out the sequencer's clock-to-output on both sides.
      - serious
@@ -210,9 +214,11 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - minor
      - Rerun at ss_cold, sample seed 1, outside CI, on the schematic slice: the mean was
        -0.05 uA with the write data low and -0.02 uA with it high, against a sigma of
-       0.65 uA over 32 copies. On the extracted slice every sample of every corner gives
-       a mean of -1.3 to -2.3 uA, so the asymmetry is in the drawing; its cause is not
-       analysed yet (pending list), and the datasheet states the mean beside the margin.
+       0.65 uA over 32 copies. On the extracted slice every sample of every corner gave
+       a mean of -1.3 to -2.3 uA: latch node B had less drain diffusion than A. Both
+       now sit on two end strips (note "Offset asymmetry of the drawn slice"). The
+       rest at ss_cold, about -0.85 uA, comes from reads that the search leaves
+       unresolved, and the datasheet states it beside the margin.
      - read_margin; readpath prints the offset mean and sigma in every run.
    * - R24
      - The slices and the rest of the periphery drew about 780 nA at ff_hot.

@@ -93,6 +93,11 @@ def row_limit(config, name):
     return bound, row.get("unit", "")
 
 
+def row_about(config, name):
+    """The text by which signoff's table names a row."""
+    return next(spec for spec in load_config(config)["spec"] if spec["name"] == name).get("about", "")
+
+
 # the output load is the specification's test load, not a wire estimate
 KEPT_CAPACITORS = {"CQ"}
 
@@ -261,9 +266,19 @@ def layout_passes_lvs(config):
         return False
 
 
+def crossing_folder(crossing, supplies):
+    """The name of signoff's run folder for the crossing's own conditions."""
+    settings = {name: value for name, value in crossing.at.items() if name in ("temp", *supplies)}
+    return "_".join([crossing.corner] + [f"{name}_{float(value) if name == 'temp' else value}"
+                                         for name, value in sorted(settings.items())])
+
+
 def header_problem(run_folder, crossing, supplies):
     """Name the first header setting of a run that is not at the crossing's conditions."""
-    decks = sorted((ROOT / run_folder / "spec").glob("*/*/run.sp"))
+    # rows with conditions of their own run in folders of their own, which the crossing does not judge
+    own = crossing_folder(crossing, supplies)
+    decks = sorted(deck for deck in (ROOT / run_folder / "spec").glob("*/*/run.sp")
+                   if deck.parent.name == own or deck.parent.name.startswith(own + "_sample_"))
     if not decks:
         return "no run deck"
     for deck in decks:
@@ -323,7 +338,9 @@ def collect(bench, out):
     entries = read_table(table)
     for row in bench.rows:
         limit, _ = row_limit(bench.config, row)
-        matches = [entry for entry in entries if entry.get("Limit") == limit]
+        # a row of the same bench with conditions of its own prints the same limit
+        about = row_about(bench.config, row)
+        matches = [entry for entry in entries if entry.get("Limit") == limit and entry.get("Row") == about]
         if len(matches) != 1:
             result.statuses[row] = "not in table"
             continue

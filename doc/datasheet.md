@@ -88,7 +88,9 @@ The sense input levels are taken from a transistor read of one column through th
 | Offset mean, 32 copies, larger in size (uA) | -1.59 | -2.32 | -1.59 | -1.59 | -1.50 |
 | Sense stack headroom at regeneration, lower (mV) | 610.6 | 508.0 | 717.5 | 521.5 | 561.5 |
 
-The headroom is taken on the schematic slice, whose device thresholds can be probed. The offset of the extracted slice has a mean of -1.3 to -2.3 uA, two to three sigma, in every sample of every corner, so the drawn slice favours reading a 1. On the schematic slice the mean was -0.05 uA (ss_cold, 32 copies), so the cause is in the drawing, most likely the unequal coupling of BL and BLB to the column-select lines or of the latch nodes A and B to their neighbours; it is not analysed yet and stands in `signoff/pending`. The margin ratio divides the worst cell current by the sigma alone, as the specification defines it; with the mean added, the worst cell still keeps about 9 uA at ss_cold.
+The headroom is taken on the schematic slice, whose device thresholds can be probed. The margin ratio divides the worst cell current by the offset sigma alone, as the specification defines it.
+
+The offset mean beside it has two parts. The drawn slice first gave -1.3 to -2.3 uA at every corner, because latch node B had less drain diffusion than A in the common-centroid rows; both nodes now sit on two end strips, and the source tracks run beside their own data lines (note "Offset asymmetry of the drawn slice"). What remains at ss_cold, about -0.8 to -0.9 uA, comes from the offset search: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1. The same copy gives +0.7 uA with D tied high, and the schematic slice shows no such dependence. With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
 
 ## Write
 

@@ -63,6 +63,11 @@ pattern: setup netlists layout
 crossings: setup netlists layout
 	$(PYTHON) scripts/crossings.py
 
+# the datasheet's plots from the last sign-off run, titled with HEAD unless RUN_NAME names the run's commit
+.PHONY: plots
+plots: venv
+	$(PYTHON) scripts/plots.py build/signoff/doolatch --name $(or $(RUN_NAME),$(shell git rev-parse --short HEAD)) --out doc/img
+
 check: setup generated netlists test signoff
 
 clean:

@@ -74,6 +74,10 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 067a
 | Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
 | Slice area | 930.09 um2 | | |
 
+The plots in this datasheet are drawn from the same run by `scripts/plots.py` (`make plots`).
+
+![read access time and read margin ratio by corner](img/corners.png)
+
 The read access at tt misses the 3 ns stretch goal, and the standby leakage misses the 500 nA stretch goal; neither gates the sign-off.
 
 ## Read path
@@ -92,6 +96,12 @@ The headroom is taken on the schematic slice, whose device thresholds can be pro
 
 The offset mean beside it has two parts. The drawn slice first gave -1.3 to -2.3 uA at every corner, because latch node B had less drain diffusion than A in the common-centroid rows; both nodes now sit on two end strips, and the source tracks run beside their own data lines (note "Offset asymmetry of the drawn slice"). What remains at ss_cold, about -0.8 to -0.9 uA, comes from the offset search: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1. The same copy gives +0.7 uA with D tied high, and the schematic slice shows no such dependence. With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
 
+A read at tt from the whole-macro testbench, with the clock, one column's bitlines, its slice's data lines and Q, is shown below with the read butterfly of the sample of lowest read SNM.
+
+![read at tt](img/read.png)
+
+![read butterfly](img/butterfly.png)
+
 ## Write
 
 From the write testbench (four columns of 16 cells, row decoder, one extracted slice and the footer, 16 mismatch samples a corner, every written cell starting from the state opposite to its data). The lift is the highest data-line level in a write. Every written cell crossed 0.9 to 1.2 ns before WA fell (write testbench logs), and the 60 cells that were not written kept their data in every sample.
@@ -101,6 +111,8 @@ From the write testbench (four columns of 16 cells, row decoder, one extracted s
 | Data-line lift in a write, highest (mV) | 1017.8 | 806.5 | 1194.7 | 900.5 | 915.7 |
 | Lowest VDDC during the assist (mV) | 841.4 | 779.6 | 894.5 | 780.3 | 748.4 |
 | VDDC below VDDA at the wordline fall, worst (mV) | 5.55 | 4.94 | 6.39 | 3.91 | 7.62 |
+
+![write at the corner of the highest rail gap](img/write.png)
 
 The assist costs the charge of one 3/2 um gate and the recharge of one column supply, about 60 fF through roughly 0.3 V, so some tens of femtojoules per written bit; it was not measured from a supply branch.
 

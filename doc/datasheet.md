@@ -136,7 +136,6 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 930
 
 ## Limitations
 
-- The sleep clamp's reference carries almost no current at -40 C, so the footer testbench finds no settled clamp level at ss_cold or at the fast and fast-slow processes at 1.32 V and -40 C, and retention in sleep is not shown there (`signoff/pending`).
-- The read energy keeps 7 % of margin to its limit, where 10 % is the plan's target.
-- The read-path model, the sequencer's cocotb testbench and its stock flow are not built yet (`signoff/pending`).
-- The crossings of `doc/crossings.md` were run before the latch wiring of the drawn slice was balanced; the slice's misses there are fixed and are now the row slice_read_cold_high_supply.
+- The sleep clamp holds VSSC at 413 mV at sf_cold, 13 mV above the window's floor, and no mismatch run of the clamp has been made. On sleep entry at ss_cold VSSC charges on the array's leakage alone and settles only after about 1 ms, ringing between 425 and 451 mV (note "Clamp relaxation at sleep entry").
+- The read-path model is not built yet (`signoff/pending`).
+- In the kit's stock flow the sequencer misses 1 GHz at the slow Liberty corner (1.08 V, 125 C) by 0.31 ns, because the flow's clock tree delays the phase registers' clock by 0.71 ns (`signoff/pending`). No Liberty of the kit covers ss at -40 C, where the macro testbench is the only check of the sequencer's timing.

@@ -16,7 +16,7 @@ import numpy as np
 from doolatch.measure import MeasureError
 from doolatch.post.snm import curves
 from doolatch.readout import load_schedule
-from doolatch.snm import ButterflyError, butterfly
+from doolatch.snm import ButterflyError, butterfly, square
 from doolatch.waves import WaveError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -193,39 +193,6 @@ def cut(waves, names, start_ns, stop_ns):
     if np.count_nonzero(inside) < 10:
         raise PlotError(f"fewer than 10 points between {start_ns:.1f} and {stop_ns:.1f} ns")
     return time[inside] / NS, {label: column(waves, name)[inside] for label, name in names.items()}
-
-
-def square(vin, q_out, qb_out, points=4001):
-    """Side and lower-left corner (Q, QB) of the smaller lobe's largest square.
-
-    doolatch.snm.butterfly gives the sides only, so its rotation and split are
-    repeated here to place the square, and main checks the side against it.
-    """
-    c_a, p_a = q_out - vin, q_out + vin
-    c_b, p_b = vin - qb_out, vin + qb_out
-    c = np.linspace(max(c_a.min(), c_b.min()), min(c_a.max(), c_b.max()), points)
-    along_a = np.interp(c[::-1], c_a[::-1], p_a[::-1])[::-1]
-    along_b = np.interp(c, c_b, p_b)
-    gap = (along_b - along_a) / 2
-
-    falling = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
-    if len(falling):
-        index = falling[np.argmin(np.abs(c[falling]))]
-        split = c[index] - gap[index] * (c[index + 1] - c[index]) / (gap[index + 1] - gap[index])
-    else:
-        split = 0.0
-    left = np.nonzero(c < split)[0]
-    right = np.nonzero(c >= split)[0]
-    if not len(left) or not len(right):
-        raise PlotError("no room on one side of the metastable point")
-    low_index = left[np.argmax(gap[left])]
-    high_index = right[np.argmax(-gap[right])]
-    if gap[low_index] <= -gap[high_index]:
-        index, base = low_index, along_a[low_index]
-    else:
-        index, base = high_index, along_b[high_index]
-    side = abs(float(gap[index]))
-    return side, (float(base + c[index]) / 2, float(base - c[index]) / 2)
 
 
 # drawing

@@ -41,7 +41,7 @@ A read takes four cycles and a write six. In the awake idle state every column i
 
 Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on the same edge is served first, and SLEEP raised during an access takes effect at the idle edge after it. From that edge BUSY is high, the footer releases the cell loads' sources (VSSC) to the clamp, every bitline clamp and column select is off, and the sense input loads lose their gate voltage. The clock may then stop at either level. At the first edge that sees SLEEP low the footer and the clamps turn on again, and BUSY stays high for two more edges before the next request is accepted. RST_N in sleep returns the macro to the awake idle state at once. Q keeps the last word read.
 
-The sleep rail settles slowly: at ff_hot it overshoots to about 650 mV near 3 us after entry and settles at 541.9 mV after about 10 us (standby testbench). Sleep pays off only for idle periods of some tens of microseconds.
+The sleep rail settles slowly, because the array's leakage alone charges it: at ff_hot it settles at 566.7 mV within the 12 us of the standby testbench, at tt after about 52 us and at ss_cold after about 1 ms, ringing there between 425 and 451 mV (scratch sleep-entry decks, note "Clamp relaxation at sleep entry"). The clamp's bias string of three 0.15/10 um PMOS diodes carries 15 pA at ss_cold and 23 nA at ff_hot. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep.
 
 ## Cell and write assist
 
@@ -51,28 +51,32 @@ That ratio keeps the read stable but fights the write, so every write lowers the
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 067a3f3 (2026-12-24, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 8b105c1 (2026-12-24, 6 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read access time (ns) | 3.083 | 3.797 | 2.824 | 3.335 | 3.514 | at most 5 |
-| Peak bitline and data-line swing in a read (mV) | 309.1 | 221.6 | 393.7 | 242.8 | 345.1 | at most 500 |
-| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.685 | 2.733 | 4.342 | 2.766 | 4.164 | at most 10 |
+| Read access time (ns) | 3.068 | 3.726 | 2.822 | 3.315 | 3.468 | at most 5 |
+| Peak bitline and data-line swing in a read (mV) | 308.4 | 225.0 | 396.6 | 243.6 | 346.6 | at most 500 |
+| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.667 | 2.696 | 4.242 | 2.714 | 4.048 | at most 10 |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
-| Read margin ratio, lower of 2 samples | 24.5 | 12.5 | 28.1 | 19.4 | 20.8 | at least 6 |
+| Read margin ratio, lower of 2 samples | 23.2 | 12.7 | 31.0 | 16.4 | 16.9 | at least 6 |
 | Words right, whole macro, with a sleep and wake between the read passes (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
 | Words right, drawn slice alone (of 8) | 8 | 8 | 8 | 8 | 8 | at least 8 |
-| Sleep clamp level VSSC, footer testbench (mV) | 496.7 | no figure | 543.8 | 456.7 | 450.7 | 400 to 600 |
-| Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.333 | no figure | 0.297 | 0.418 | 0.398 | |
+| Sleep clamp level VSSC, footer testbench (mV) | 484.6 | 435.0 | 566.7 | 413.1 | 481.2 | 400 to 600 |
+| Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.326 | 0.461 | 0.307 | 0.384 | 0.414 | |
+| Hold SNM in sleep, load sources at 600 mV, worst of 30 samples (mV) | 250.2 | 207.1 | 260.9 | 198.2 | 175.7 | at least 100 |
 
 | Characteristic | Value | Condition | Limit |
 |---|---|---|---|
-| Read energy per 4-bit access from VDDA | 2.324 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
-| Standby leakage, sleep, clock stopped | 988.7 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
+| Read energy per 4-bit access from VDDA | 2.187 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Standby leakage, sleep, clock stopped | 979.1 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
 | Words right, whole pattern (of 60) | 60 | tt | at least 60 |
-| Hold SNM in sleep, load sources at 600 mV, worst of 30 samples | 250.2 mV | tt; 198.2 mV worst of ss_cold, ff_hot and sf_cold and 175.7 mV at fs_hot from `signoff sim signoff/doolatch.toml hold` after that run | at least 100 mV |
 | Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
 | Slice area | 930.09 um2 | | |
+| Sequencer routing violations, stock flow at 1 GHz | 0 | scripts/seqflow.py | none |
+| Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | -0.310 ns | scripts/seqflow.py | at least 0 |
+| Sequencer worst slack, fast Liberty corner, 5 % derate | +0.116 ns | scripts/seqflow.py | at least 0 |
+| Sequencer checks failed, cocotb testbench; outputs unknown after reset | 0; 0 | RTL in Icarus | 0; 0 |
 
 The plots in this datasheet are drawn from the same run by `scripts/plots.py` (`make plots`).
 
@@ -82,19 +86,19 @@ The read access at tt misses the 3 ns stretch goal, and the standby leakage miss
 
 ## Read path
 
-The sense input levels are taken from a transistor read of one column through the schematic slice just before the sense enable rises, and the cell currents of the whole array are then taken with each bitline held at those levels (readpath). The offset is the spread of the decision thresholds of 32 copies of the extracted slice in each sample.
+The sense input levels are taken from a transistor read of one column through the schematic slice just before the sense enable rises, and the cell currents of the whole array are then taken with each bitline held at those levels (readpath). The offset is the spread of the decision thresholds of 32 copies of the extracted slice in each sample, each found by six steps of a binary search to within 0.125 uA.
 
 | Figure, lower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | Read bitline level just before SAE, higher (mV) | 107.3 | 72.3 | 140.1 | 81.1 | 94.5 |
 | Worst cell differential current of 256 cells, both states (uA) | 15.26 | 11.76 | 17.93 | 13.10 | 11.28 |
-| Offset sigma, 32 copies of the extracted slice, higher (uA) | 0.628 | 0.948 | 0.643 | 0.682 | 0.548 |
-| Offset mean, 32 copies, larger in size (uA) | -1.59 | -2.32 | -1.59 | -1.59 | -1.50 |
+| Offset sigma, 32 copies of the extracted slice, higher (uA) | 0.658 | 0.928 | 0.578 | 0.799 | 0.669 |
+| Offset mean, 32 copies, larger in size (uA) | +0.148 | -0.797 | +0.266 | +0.086 | -0.109 |
 | Sense stack headroom at regeneration, lower (mV) | 610.6 | 508.0 | 717.5 | 521.5 | 561.5 |
 
 The headroom is taken on the schematic slice, whose device thresholds can be probed. The margin ratio divides the worst cell current by the offset sigma alone, as the specification defines it.
 
-The offset mean beside it has two parts. The drawn slice first gave -1.3 to -2.3 uA at every corner, because latch node B had less drain diffusion than A in the common-centroid rows; both nodes now sit on two end strips, and the source tracks run beside their own data lines (note "Offset asymmetry of the drawn slice"). What remains at ss_cold, about -0.8 to -0.9 uA, comes from the offset search: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1. The same copy gives +0.7 uA with D tied high, and the schematic slice shows no such dependence. With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
+The offset mean beside it has two parts. The drawn slice first gave -1.3 to -2.3 uA at every corner, because latch node B had less drain diffusion than A in the common-centroid rows; both nodes now sit on two end strips, and the source tracks run beside their own data lines (note "Offset asymmetry of the drawn slice"). What remains at ss_cold, -0.70 and -0.80 uA in the two samples, comes from the offset search: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1. The same copy gives +0.7 uA with D tied high, and the schematic slice shows no such dependence. With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
 
 A read at tt from the whole-macro testbench, with the clock, one column's bitlines, its slice's data lines and Q, is shown below with the read butterfly of the sample of lowest read SNM.
 
@@ -104,13 +108,13 @@ A read at tt from the whole-macro testbench, with the clock, one column's bitlin
 
 ## Write
 
-From the write testbench (four columns of 16 cells, row decoder, one extracted slice and the footer, 16 mismatch samples a corner, every written cell starting from the state opposite to its data). The lift is the highest data-line level in a write. Every written cell crossed 0.9 to 1.2 ns before WA fell (write testbench logs), and the 60 cells that were not written kept their data in every sample.
+From the write testbench (four columns of 16 cells, row decoder, one extracted slice and the footer, 16 mismatch samples a corner, every written cell starting from the state opposite to its data). The lift is the highest data-line level in a write. Every written cell crossed 0.84 to 1.30 ns before WA fell (write testbench logs), and the 60 cells that were not written kept their data in every sample.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Data-line lift in a write, highest (mV) | 1017.8 | 806.5 | 1194.7 | 900.5 | 915.7 |
-| Lowest VDDC during the assist (mV) | 841.4 | 779.6 | 894.5 | 780.3 | 748.4 |
-| VDDC below VDDA at the wordline fall, worst (mV) | 5.55 | 4.94 | 6.39 | 3.91 | 7.62 |
+| Data-line lift in a write, highest (mV) | 1017.5 | 810.0 | 1193.3 | 902.8 | 915.7 |
+| Lowest VDDC during the assist (mV) | 840.9 | 779.0 | 893.7 | 780.4 | 747.4 |
+| VDDC below VDDA at the wordline fall, worst (mV) | 5.54 | 4.95 | 6.37 | 3.90 | 7.49 |
 
 ![write at the corner of the highest rail gap](img/write.png)
 
@@ -122,11 +126,11 @@ From the standby testbench at ff_hot, 1.32 V, 85 C, each block's current from it
 
 | Block | Current (nA) |
 |---|---|
-| Array (through the 16 column supplies) | 353.6 |
+| Array (through the 16 column supplies) | 335.6 |
 | Row decoder | 98.1 |
-| Footer and clamp | 23.1 |
+| Footer and clamp | 31.5 |
 | Slice 0 / 1 / 2 / 3 | 131.3 / 125.7 / 131.3 / 125.7 |
-| Total | 988.7 |
+| Total | 979.1 |
 
 ## Layout
 

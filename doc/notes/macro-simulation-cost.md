@@ -44,3 +44,7 @@ The whole run of 067a3f3 took 351 CPU minutes, 153 of them in the macro testbenc
 At ss_cold, trapezoidal at reltol 2e-3 took 962 CPU-s and gave 3.7863 ns against 3.797 ns from gear at 1e-3 in the sign-off run. The time points come evenly at about 34 a nanosecond with trapezoidal steps, bunched at the clock edges, whatever the macro is doing, and a wider step cap removes only a tenth of them while each takes longer. The macro and pattern testbenches now use trapezoidal steps at reltol 2e-3. The pattern at tt then took 36 CPU minutes for its three segments (about 60 before) and read 60 of 60 words.
 
 The write testbench keeps gear at reltol 1e-3. On four mismatch samples at ff_hot its worst rail gap was 4.34 % at that setting, 4.19 % with trapezoidal steps at 1e-3 (no faster), 3.82 % with trapezoidal steps at 2e-3 (a third faster) and 4.66 % with gear at 1e-4. The looser settings read low on the binding figure, and the default already reads about 0.3 % of the supply low against 1e-4.
+
+## Measured after the change of method
+
+The whole run of `.ci/run` on a fresh clone of 8b105c1, pinned to 6 cores, took 49 minutes of wall time and 262 CPU minutes (macro 88, readpath 66, write 54, pattern about 41, energy 8). A run pinned to two cores is recorded in the README. The plan's 200 CPU minutes are still missed by about a third. What is left would change what the testbenches cover or how the sequencer works: a write of five cycles and a read of three (the sequencer taking the next request on the last edge of an access) would shorten the macro deck to about 200 ns and the pattern by a fifth, and dropping the write testbench's four read-backs or the inverse group's second read pass in the macro deck would remove another 20 CPU minutes or so, with the coverage they give. None of these was made.

@@ -22,50 +22,62 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are still schematics with estimated wire loads and the kit's junction areas. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 067a3f3, on 2026-12-24, on 8 cores. The macro configuration `signoff/doolatch.toml` ended SIGNOFF OPEN and the slice's configuration `signoff/datapath.toml` ended SIGNOFF PASS. Every row that is missed or not built yet stands in `signoff/pending`.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are still schematics with estimated wire loads and the kit's junction areas. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 8b105c1, on 2026-12-24, pinned to 6 cores (`taskset -c 2-7`) while a run pinned to the other two cores was going on. The macro configuration `signoff/doolatch.toml` ended SIGNOFF OPEN and the slice's configuration `signoff/datapath.toml` ended SIGNOFF PASS. Every row that is missed or not built yet stands in `signoff/pending`.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|
-| read_access | at most 5 ns | 3.797 ns (ss_cold); tt 3.083, ff_hot 2.824, sf_cold 3.335, fs_hot 3.514 | yes |
-| read_swing | at most 500 mV | 393.7 mV (ff_hot); tt 309.1, ss_cold 221.6, sf_cold 242.8, fs_hot 345.1 | yes |
-| write_flip | at most 10 %, 16 mismatch samples | 4.342 % (ff_hot); tt 3.685, ss_cold 2.733, sf_cold 2.766, fs_hot 4.164 | yes |
-| read_energy | at most 2.5 pJ | 2.324 pJ (tt), 7 % of margin where the plan asks for 10 % | yes |
-| standby_leakage | at most 1000 nA | 988.7 nA (ff_hot, sleep, clock stopped) | yes |
-| read_margin | at least 6, 2 samples | 12.5 (ss_cold); the extracted slice's offset has a mean of -1.3 to -2.3 uA (datasheet) | yes |
+| read_access | at most 5 ns | 3.726 ns (ss_cold); tt 3.068, ff_hot 2.822, sf_cold 3.315, fs_hot 3.468 | yes |
+| read_swing | at most 500 mV | 396.6 mV (ff_hot); tt 308.4, ss_cold 225.0, sf_cold 243.6, fs_hot 346.6 | yes |
+| write_flip | at most 10 %, 16 mismatch samples | 4.242 % (ff_hot); tt 3.667, ss_cold 2.696, sf_cold 2.714, fs_hot 4.048 | yes |
+| read_energy | at most 2.5 pJ | 2.187 pJ (tt), 12.5 % of margin | yes |
+| standby_leakage | at most 1000 nA | 979.1 nA (ff_hot, sleep, clock stopped) | yes |
+| read_margin | at least 6, 2 samples | 12.7 (ss_cold); the offset mean is stated beside it in the datasheet | yes |
 | read_snm | at least 120 mV, 30 samples | 209.9 mV (fs_hot) | yes |
 | function_typical | at least 60 words | 60 (tt) | yes |
 | function_corners | at least 16 words | 16 at every corner, with a sleep and wake between the read passes | yes |
+| sequencer_bench, sequencer_reset | no failure, no unknown output | 0 and 0 (cocotb testbench and Icarus reset test on the RTL) | yes |
+| sequencer_routed | no violation | 0 (the kit's stock flow, 1 GHz) | yes |
+| sequencer_slack_fast | at least 0 ns | +0.116 ns (fast Liberty corner, 5 % derate) | yes |
+| sequencer_slack_slow | at least 0 ns | -0.310 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | no |
+| model_access | at most 15 % | no figure: the model is not built | no |
 | slice_read (slice configuration) | at least 8 reads | 8 at every corner, extracted slice | yes |
 | slice_read_cold_high_supply (the project's own row) | at least 8 reads | 8 at ff and fs, 1.32 V, -40 C | yes |
 | decode_rows (the project's own row) | at least 16 rows | 16 at every corner | yes |
-| hold_snm (the project's own row) | at least 100 mV, 30 samples | 250.2 mV (tt); the run covered tt only, and the row now runs at every corner (198.2 mV worst of ss_cold, ff_hot and sf_cold, 175.7 mV at fs_hot, from `signoff sim`) | yes |
-| sleep_clamp_low, sleep_clamp_high (the project's own rows) | 400 to 600 mV | 450.7 to 543.8 mV at four corners; no figure at ss_cold, where the clamp's reference carries almost no current | no |
-| model_access | at most 15 % | no figure: the model is not built | no |
-| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack_slow, sequencer_slack_fast | | no figure: the cocotb testbench and the sequencer's flow are not built | no |
-| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.083 ns (tt) | no |
-| standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 988.7 nA (ff_hot) | no |
+| sleep_clamp_low, sleep_clamp_high (the project's own rows) | 400 to 600 mV | 413.1 mV (sf_cold) to 566.7 mV (ff_hot); tt 484.6, ss_cold 435.0, fs_hot 481.2 | yes |
+| hold_snm (the project's own row) | at least 100 mV, 30 samples | 175.7 mV (fs_hot); tt 250.2, ss_cold 207.1, ff_hot 260.9, sf_cold 198.2 | yes |
+| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.068 ns (tt) | no |
+| standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 979.1 nA (ff_hot) | no |
 
-The planted faults were caught in the same run: row-address input A0 of the decoder tied to VSS turned decode_rows into a miss, and a missing via stack on the sense amplifier's source node failed the slice's LVS.
+The planted faults were caught in the same run: row-address input A0 of the decoder tied to VSS turned decode_rows into a miss, BUSY falling one edge early after a write failed sequencer_bench (1106 failed checks), and a missing via stack on the sense amplifier's source node failed the slice's LVS.
 
 ### CPU time
 
-The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine. The run above took 351 CPU minutes (user plus system time of `/usr/bin/time -v .ci/run`) and 56 minutes of wall time on 8 cores, so it misses that budget, and on two cores it would need at least about 176 minutes. No run pinned to two cores was made. The table gives each testbench's CPU time as the wall time of its runs, each of which is one single-threaded ngspice, with eight running side by side, which makes each run slower than it would be alone.
+The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine. Three runs were made on fresh clones with an empty HOME:
 
-| Testbench | Runs | Measured CPU, all runs | Longest run |
+| Run | Commit | Cores | Wall time | CPU time (user plus system) | Verdict |
+|---|---|---|---|---|---|
+| `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8b105c1 | 6 | 49 min | 262 min | rc 0, OPEN and PASS |
+| `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8fb2a04 | 6 | 51 min | 273 min | rc 0, OPEN and PASS |
+| `taskset -c 0,1 /usr/bin/time -v .ci/run` | 2d73e5b | 2 | 137 min | 270 min | rc 2, FAIL and PASS |
+
+The runs went on at the same time on the same 8-core machine, each on its own cores, so no run was made on 8 free cores. The two-core run was made on an earlier commit, with the old sleep clamp: its footer run at ss_cold hung until signoff's time-out of 30 minutes, and the write testbench found no operating point at ss_cold in one sample (note "Operating point of the write testbench at ss_cold"), which made the macro configuration's verdict FAIL. Without the half hour of the hung footer run, that run would have needed about 120 minutes on two cores. Every run misses the budget: the whole run takes about 265 CPU minutes against 200, and on two cores about two hours against 100 minutes, which is also CI's limit. The budget stands in `signoff/pending`. The table gives each testbench's time in the 6-core run as the wall time of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with six running at once.
+
+| Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|
-| macro | 5 | 153 min | 35 min (ss_cold) |
-| readpath | 10 | 78 min | 8.3 min |
-| write | 80 | 65 min | 1.2 min |
-| pattern | 1 (3 segments side by side) | about 60 min | 20 min |
-| energy | 1 | 11 min | 11 min |
-| footer | 5 | 11 min | 7.6 min (ss_cold, whose operating point fails) |
-| standby | 1 (12 us of sleep) | 4 min | 4 min |
-| snm | 150 | 2 min | under 0.1 min |
-| decode | 5 | 0.9 min | 0.2 min |
-| hold | 30 | 0.5 min | under 0.1 min |
+| macro | 5 | 88 min | 20 min (ff_hot) |
+| readpath | 10 | 66 min | 7.5 min |
+| write | 80 | 54 min | 1.3 min |
+| pattern | 1 (3 segments side by side) | 14 min, about 41 CPU minutes | 14 min |
+| energy | 1 | 8.2 min | 8.2 min |
+| footer | 5 | 4.5 min | 1.0 min |
+| standby | 1 (12 us of sleep) | 3.5 min | 3.5 min |
+| seqflow | 1 | 1.7 min | 1.7 min |
+| hold, snm | 150 each | 1.2 and 0.9 min | under 0.1 min |
+| decode | 5 | 0.8 min | 0.2 min |
+| seqbench | 1 | under 0.1 min | |
 | slice configuration (DRC, LVS, extraction, 7 slice runs, layout fault) | | under 1 min | |
 
-A whole-macro testbench costs 5 to 7 CPU-s for each simulated ns. The macro deck cannot reach the plan's 163 ns, because its 16 writes of six cycles and 32 reads of four cycles alone take 224 ns, and it now also sleeps and wakes between its two read passes (254 ns). On the first 40 ns of the macro at tt, with five runs side by side, a reltol of 2e-3 saved 16 % and the trapezoidal method 23 % against the gear method at 1e-3, and relaxing abstol and vntol saved nothing; neither was adopted, because their effect on the access time was not measured. The CPU budget stands in `signoff/pending`.
+The macro and pattern decks now take trapezoidal steps at a reltol of 2e-3, which cut their CPU by a third and moved the access time by 8 to 11 ps (note "Simulation time of the whole macro"). The energy deck's primer read no longer waits a 20 MHz window (135 ns against 181), and the offset search takes six steps instead of seven. The write testbench keeps gear at 1e-3, because looser settings read its rail gap low. The macro deck cannot reach the plan's 163 ns, because its 16 writes of six cycles and 32 reads of four cycles alone take 224 ns, and it also sleeps and wakes between its two read passes (254 ns).
 
 ## Use
 
@@ -78,18 +90,19 @@ make check
 
 The sign-off is the `signoff` command, which this project needs on the machine and does not ship. `make check` runs `signoff run signoff/doolatch.toml` (the macro, kind models) and then `signoff run signoff/datapath.toml` (the drawn slice alone, kind analog: DRC, LVS, extraction and its rows), and prints both verdicts. The last line of each run's output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row with its figure and every part not built yet.
 
-The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it), Yosys, and Python with numpy, gdstk, klayout and pytest. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`.
+The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it and cocotb), Yosys, OpenROAD-flow-scripts with the kit's platform (`$FLOW_HOME`), and Python with numpy, gdstk, klayout, matplotlib and pytest. `make plots` draws the datasheet's plots from the last sign-off run. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a block; `doolatch_array.spice` is typed out by `scripts/gen_array.py` |
-| `rtl/` | the sequencer, its synthesis makefile and its self-check |
+| `rtl/` | the sequencer, its synthesis makefile, its self-check, and in `rtl/tb/` its cocotb testbench, phase-table model and reset test |
 | `benches/` | the ngspice testbenches; `benches/stimulus/` is typed out by the scripts in `scripts/` |
 | `doolatch/` | measurement code, the post scripts of the testbenches, the pattern and read-path commands |
 | `sizing/` | sizing sweeps and the tables they write |
 | `layout/` | the drawing script of the data path slice, its picture and the project's own measure of two kit rules |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, review table, crossing runs and notes on design failures |
-| `tests/` | unit tests of the measurement code, their inputs, and the planted fault |
+| `flow/` | the sequencer's settings for the kit's stock OpenROAD flow, run by `scripts/seqflow.py` |
+| `tests/` | unit tests of the measurement code, their inputs, and the planted faults |

@@ -41,7 +41,7 @@ A read takes four cycles and a write six. In the awake idle state every column i
 
 Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on the same edge is served first, and SLEEP raised during an access takes effect at the idle edge after it. From that edge BUSY is high, the footer releases the cell loads' sources (VSSC) to the clamp, every bitline clamp and column select is off, and the sense input loads lose their gate voltage. The clock may then stop at either level. At the first edge that sees SLEEP low the footer and the clamps turn on again, and BUSY stays high for two more edges before the next request is accepted. RST_N in sleep returns the macro to the awake idle state at once. Q keeps the last word read.
 
-The sleep rail settles slowly, because the array's leakage alone charges it: at ff_hot it settles at 566.7 mV within the 12 us of the standby testbench, at tt after about 52 us and at ss_cold after about 1 ms, ringing there between 425 and 451 mV (scratch sleep-entry decks, note "Clamp relaxation at sleep entry"). The clamp's bias string of three 0.15/10 um PMOS diodes carries 15 pA at ss_cold and 23 nA at ff_hot. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep.
+The sleep rail settles slowly, because the array's leakage alone charges it: at ff_hot it settles at 566.7 mV within the 12 us of the standby testbench, at tt after about 52 us and at ss_cold after about 1 ms, ringing there between 425 and 451 mV (scratch sleep-entry decks, note "Clamp relaxation at sleep entry"). The clamp's bias string of three 0.15/10 um PMOS diodes carries 15 pA at ss_cold and 23 nA at ff_hot. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep (rowdec_check's operating point and the standby testbench, schematic; the first outside the sign-off run, note "Access energy of the row decoder").
 
 ## Cell and write assist
 

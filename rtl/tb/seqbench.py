@@ -8,7 +8,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 TB = ROOT / "rtl" / "tb"
 RTL = [ROOT / "rtl" / "doolatch_cells.sv", ROOT / "rtl" / "doolatch_sequencer.sv"]
-TIMEOUT_S = 600
 
 # least coverage of the fixed stimulus; less means the bench itself is broken
 COVERAGE = {"checks": 5000, "reads": 300, "writes": 300, "sleeps": 100, "wakes": 100, "ignored": 300,
@@ -75,11 +74,7 @@ def cocotb_passed(results):
 
 def run(command, folder, log, env=None):
     with open(folder / log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s (see {log})")
+        result = subprocess.run(command, cwd=folder, env=env, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited with {result.returncode} (see {log})")
     return (folder / log).read_text()

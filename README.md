@@ -52,15 +52,16 @@ The planted faults were caught in the same run: row-address input A0 of the deco
 
 ### CPU time
 
-The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine. Three runs were made on fresh clones with an empty HOME:
+The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine. Four runs were made on fresh clones with an empty HOME:
 
 | Run | Commit | Cores | Wall time | CPU time (user plus system) | Verdict |
 |---|---|---|---|---|---|
 | `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8b105c1 | 6 | 49 min | 262 min | rc 0, OPEN and PASS |
 | `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8fb2a04 | 6 | 51 min | 273 min | rc 0, OPEN and PASS |
 | `taskset -c 0,1 /usr/bin/time -v .ci/run` | 2d73e5b | 2 | 137 min | 270 min | rc 2, FAIL and PASS |
+| `/usr/bin/time -v .ci/run` | f98fdb6 | 8 | 36 min | 241 min | rc 0, OPEN and PASS |
 
-The runs went on at the same time on the same 8-core machine, each on its own cores, so no run was made on 8 free cores. The two-core run was made on an earlier commit, with the old sleep clamp: its footer run at ss_cold hung until signoff's time-out of 30 minutes, and the write testbench found no operating point at ss_cold in one sample (note "Operating point of the write testbench at ss_cold"), which made the macro configuration's verdict FAIL. Without the half hour of the hung footer run, that run would have needed about 120 minutes on two cores. Every run misses the budget: the whole run takes about 265 CPU minutes against 200, and on two cores about two hours against 100 minutes, which is also CI's limit. The budget stands in `signoff/pending`. The table gives each testbench's time in the 6-core run as the wall time of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with six running at once.
+The first three runs went on at the same time on the same 8-core machine, each on its own cores; the last had the machine to itself. The two-core run was made on an earlier commit, with the old sleep clamp: its footer run at ss_cold hung until signoff's time-out of 30 minutes, and the write testbench found no operating point at ss_cold in one sample (note "Operating point of the write testbench at ss_cold"), which made the macro configuration's verdict FAIL. Without the half hour of the hung footer run, that run would have needed about 120 minutes on two cores. Every run misses the budget: the whole run takes 241 to 273 CPU minutes against 200, and on two cores about two hours against 100 minutes, which is also CI's limit. The budget stands in `signoff/pending`. The table gives each testbench's time in the 6-core run as the wall time of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with six running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|

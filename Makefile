@@ -31,6 +31,7 @@ generated: venv
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_stimulus.py macro
 	$(PYTHON) scripts/gen_stimulus.py energy
+	$(PYTHON) scripts/gen_stimulus.py readpath
 	for segment in 1 2 3; do $(PYTHON) scripts/gen_stimulus.py pattern --segment $$segment; done
 	$(PYTHON) scripts/gen_array_ic.py xdut.xcore.xarray --out benches/stimulus/array_ic_macro.inc
 	$(PYTHON) scripts/gen_array_ic.py xcore.xarray --out benches/stimulus/array_ic_core.inc

@@ -52,7 +52,7 @@ CQ3 Q3 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3)
+save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) i(vvdda)
 + v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3)
 + v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7)
 + v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11)
@@ -64,7 +64,7 @@ save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3)
 + v(xdut.xcore.xdp0.dl) v(xdut.xcore.xdp0.dlb) v(xdut.xcore.xdp1.dl) v(xdut.xcore.xdp1.dlb)
 + v(xdut.xcore.xdp2.dl) v(xdut.xcore.xdp2.dlb) v(xdut.xcore.xdp3.dl) v(xdut.xcore.xdp3.dlb)
 run
-wrdata macro.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3)
+wrdata macro.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) i(vvdda)
 + v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3)
 + v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7)
 + v(xdut.xcore.bl8) v(xdut.xcore.bl9) v(xdut.xcore.bl10) v(xdut.xcore.bl11)

@@ -37,12 +37,14 @@ VCOLUMN14 VDDC_SLICE14 VDDC14 0
 VCOLUMN15 VDDC_SLICE15 VDDC15 0
 
 * reset, a write at the edge of 6 ns (row 9, select 2, data 1010) and a read of it at 12 ns;
-* SLEEP rises before the idle edge at 16 ns, and the clock stops low after its edge at 18 ns
-VSCLK STIM_CLK 0 pulse(0 {vddd} 1n 50p 50p 450p 1n 18)
+* SLEEP rises before the idle edge at 16 ns, and the clock stops low after its edge at 18 ns;
+* it runs again from 12001 ns, and SLEEP falls before that edge, which wakes the macro
+VSCLK STIM_CLK_SLEEP 0 pulse(0 {vddd} 1n 50p 50p 450p 1n 18)
+VSWAKE STIM_CLK STIM_CLK_SLEEP pulse(0 {vddd} 12001n 50p 50p 450p 1n 5)
 VSRST STIM_RST_N 0 pwl(0 0 2.5n 0 2.55n {vddd})
 VSCEN STIM_CEN 0 pwl(0 0 5.5n 0 5.55n {vddd} 6.5n {vddd} 6.55n 0 11.5n 0 11.55n {vddd} 12.5n {vddd} 12.55n 0)
 VSWEN STIM_WEN 0 pwl(0 0 5.5n 0 5.55n {vddd} 11.5n {vddd} 11.55n 0)
-VSSLEEP STIM_SLEEP 0 pwl(0 0 15.5n 0 15.55n {vddd})
+VSSLEEP STIM_SLEEP 0 pwl(0 0 15.5n 0 15.55n {vddd} 12000.5n {vddd} 12000.55n 0)
 VSA2 STIM_A2 0 pwl(0 0 5.5n 0 5.55n {vddd})
 VSA5 STIM_A5 0 pwl(0 0 5.5n 0 5.55n {vddd})
 VSA1 STIM_A1 0 pwl(0 0 5.5n 0 5.55n {vddd})
@@ -105,7 +107,7 @@ save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec
 * Steps of up to 10 ns: the sleep rail rises through the array's leakage, overshoots to about
 * 0.65 V near 3 us at ff_hot and settles at its clamp level after about 10 us, while the access
 * before it only needs its edges resolved.
-tran 10p 12000n 0 10n
+tran 10p 12006n 0 10n
 wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)

@@ -5,8 +5,9 @@ Doolatch write testbench: four columns of 16 cells, row decoder, one data path s
 .include benches/stimulus/write.inc
 
 * Run at the default reltol: against 1e-4 it halves the run time and moved the worst rail gap
-* at tt by 0.5 % of the supply (16.8 against 16.3 %).
-.option method=gear reltol=1e-3
+* at tt by 0.5 % of the supply (16.8 against 16.3 %). KLU took 12 to 15 % less CPU at tt and
+* ss_cold and gave the same rail gaps (note "Simulation time of the whole macro").
+.option method=gear reltol=1e-3 klu
 
 * supplies
 VVDDA VDDA 0 {vdd}

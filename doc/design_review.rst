@@ -54,8 +54,10 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
    * - R5
      - The plan's CI time was 354 CPU minutes with the planted faults.
      - serious
-     - RTL through d_cosim in pattern, energy and readpath; one readpath command;
-       faults aimed at short testbenches.
+     - RTL through d_cosim in pattern and energy (readpath's transistor read runs the
+       synthesised netlist, case R17); one readpath command; faults aimed at short
+       testbenches (the cell fault that moves the model's cell-current spread at the
+       cells testbench, about a twentieth of readpath).
      - the CPU table of the README, taken from one measured run.
    * - R6
      - The regeneration kick lands on the bitline of the cell being read, in the write
@@ -139,10 +141,11 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
    * - S3
      - The model comparison leaves out the sequencer's clock-to-output on both sides.
      - serious
-     - The model is not built yet. Its entry on the pending list requires the
-       sequencer's clock-to-output at each corner in the model and the synthesised
-       netlist in the transistor read of readpath.
-     - model_access (pending).
+     - The model takes CLK to SAE from a run of the synthesised netlist on the kit's
+       transistor-level cells at the same corner, with the row decoder, footer and four
+       extracted slices as its loads, and the transistor read that it is compared with
+       runs the same netlist inside the whole macro (the page "Read-path model").
+     - model_access at every corner and sample; readpath prints clock_to_sae_ps.
    * - S4
      - Cutting CSEL right after SAE leaves the bitline floating under cell current.
      - serious
@@ -171,8 +174,9 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
    * - R17
      - The model and the transistor read of readpath use different sequencer delays.
      - serious
-     - Built with the model: the transistor read will run the synthesised netlist.
-     - model_access (pending, with the model).
+     - The transistor read of readpath runs the synthesised netlist at transistor
+       level, and the model's clock to SAE comes from the same netlist (case S3).
+     - model_access at every corner and sample.
    * - R18
      - With WE and WA from edge 2 to edge 3 the assist overlapped the full lift of the
        data line by about 0.4 ns at ss_cold.

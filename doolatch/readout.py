@@ -105,24 +105,22 @@ def read_swing(waves, schedule, vdd, nodes, clock="v(clk)"):
     return worst_value, worst_where
 
 
-def read_energy(waves, schedule, vdd, current="i(vvdda)", clock="v(clk)", idle_from_ns=25.0):
-    """Energy drawn from the supply in each counted read window, and the idle current late in the window.
+def block_energies(waves, vdd, start, stop, slices=4, columns=16):
+    """Energy drawn from VDDA in [start, stop] by each block, from its own supply branch.
 
-    The supply current is that of the source named, which ngspice gives as negative
-    while the source delivers power.
+    The row decoder, footer and slices each have a supply source, which ngspice gives as
+    negative while it delivers power. The cells draw through 0 V sources from the slices'
+    column-supply headers into the array, positive into the array, so their share comes out
+    of the slices' sources. The total is the sum of the supplies.
     """
     time = column(waves, "time")
-    clock_wave = column(waves, clock)
-    delivered = -column(waves, current)
-    window = schedule["window_ns"] * NS
-    energies, idle = [], []
-    for read in schedule["reads"]:
-        if not read["counted"]:
-            continue
-        edge = clock_edge(time, clock_wave, read["time_ns"] * NS, vdd)
-        energies.append(vdd * charge(time, delivered, edge, edge + window))
-        late = edge + idle_from_ns * NS
-        idle.append(charge(time, delivered, late, edge + window) / (edge + window - late))
-    if not energies:
-        raise MeasureError("no counted read in the schedule")
-    return energies, idle
+
+    def drawn(name):
+        return -charge(time, column(waves, f"i({name})"), start, stop)
+
+    cells = sum(-drawn(f"vcolumn{index}") for index in range(columns))
+    slice_total = sum(drawn(f"vslice{index}") for index in range(slices))
+    blocks = {"cells": cells, "decoder": drawn("vrowdec"), "footer": drawn("vfooter"),
+              "slices": slice_total - cells}
+    blocks["total"] = blocks["decoder"] + blocks["footer"] + slice_total
+    return {name: vdd * value for name, value in blocks.items()}

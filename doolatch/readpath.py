@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -7,9 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from doolatch import offset
+from doolatch import offset, readmodel
 from doolatch.measure import MeasureError
-from doolatch.readout import signoff_environment
+from doolatch.readout import load_schedule, signoff_environment
+from doolatch.waves import WaveError, read_wrdata
+from model import ModelError
+from model.access import ReadPath, error_pct, fit_regeneration, word_access
+from model.failure import draw, log10_rate, resolved_below
 
 UA = 1e-6
 ROWS = 16
@@ -155,6 +160,82 @@ def printed(log, name):
         raise ReadpathError(f"the transistor read printed {name} = {found.group(1)!r}") from None
 
 
+def phase_table(root):
+    """The read's phase table from the sequencer's Python model, which its cocotb testbench checks against the RTL."""
+    spec = importlib.util.spec_from_file_location("phase_model", root / "rtl/tb/phase_model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.READ
+
+
+def read_cells(address, word, stored_states, currents):
+    """Differential current (A) of each cell that a read of address takes, in the state that gives word.
+
+    stored_states and currents hold the cell decks' states and currents; each cell is
+    taken from the deck in which it holds its bit of word.
+    """
+    row, select = address >> 2, address & 3
+    cells = []
+    for bit in range(readmodel.SLICES):
+        column = readmodel.SLICES * bit + select
+        value = (word >> bit) & 1
+        found = [current[row, column] for stored, current in zip(stored_states, currents)
+                 if stored[row, column] == value]
+        if not found:
+            raise ReadpathError(f"no cell deck holds {value} at row {row}, column {column}")
+        cells.append(found[0])
+    return cells
+
+
+def model_path(period, sae_cycles, clock_to_sae, records):
+    """The read path's parameters from the sequencer and regeneration runs."""
+    def mean(name, rising=None):
+        values = [record[name] for record in records if rising is None or record["rising"] == rising]
+        if not values:
+            raise ReadpathError(f"no {name} delays")
+        return float(np.mean(values))
+    currents = [record["current"] for record in records]
+    delays = [record["regeneration"] for record in records]
+    return ReadPath(period=period, sae_cycles=sae_cycles, clock_to_sae=clock_to_sae,
+                    sae_buffer=mean("sae_buffer"), regeneration=fit_regeneration(currents, delays),
+                    latch_rise=mean("latch", True), latch_fall=mean("latch", False),
+                    driver_rise=mean("driver", True), driver_fall=mean("driver", False))
+
+
+def run_model(header, netlist, root, folder, supply, cell_mean, stored_states, currents):
+    """Block runs of the read path at this corner, the model's access time, and the transistor read it is compared with."""
+    netlist_text = Path(netlist).read_text()
+    schedule = load_schedule(root / "benches/stimulus/readpath.json")
+    read = phase_table(root)
+    period = schedule["period_ns"] * readmodel.NS
+
+    run_ngspice(readmodel.template_deck(root / "benches/readpath_sequencer.sp", header, netlist, root, inline),
+                folder, "sequencer")
+    clock_to_sae = readmodel.clock_to_sae(read_wrdata(folder / "readpath_sequencer.txt"), schedule, supply,
+                                          read.sae[0])
+
+    differences = [fraction * cell_mean for fraction in readmodel.REGEN_FRACTIONS]
+    run_ngspice(readmodel.regen_deck(header, netlist, root / "build/kit_stdcells.spice", netlist_text,
+                                     0.5 * cell_mean, differences), folder, "regen")
+    records = readmodel.regen_terms(read_wrdata(folder / "regen.txt"), netlist_text, supply)
+    for record in records:
+        record["current"] = differences[record["slice"]]
+    path = model_path(period, read.sae[0], clock_to_sae, records)
+
+    deck = readmodel.template_deck(root / "benches/readpath_read.sp", header, netlist, root, inline)
+    deck = readmodel.with_lines(deck, readmodel.preset_lines(netlist_text, schedule["preset_word"]))
+    run_ngspice(deck, folder, "read")
+    measured = readmodel.transistor_access(read_wrdata(folder / "readpath_read.txt"), schedule, supply)
+
+    entry = schedule["reads"][0]
+    cells = read_cells(entry["address"], entry["expected"], stored_states, currents)
+    changing = entry["expected"] ^ schedule["preset_word"]
+    bits = [(cells[bit], bool((entry["expected"] >> bit) & 1)) for bit in range(readmodel.SLICES)
+            if (changing >> bit) & 1]
+    predicted, terms = word_access(path, bits)
+    return path, predicted, terms, measured
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="read margin of the array against the sense offset")
     parser.add_argument("--copies", type=int, default=32)
@@ -162,6 +243,8 @@ def main(argv=None):
     # 1 % to the smallest sigma seen (0.53 uA); a seventh step cost a seventh of the run.
     parser.add_argument("--steps", type=int, default=6)
     parser.add_argument("--span-ua", type=float, default=8.0)
+    parser.add_argument("--cells-only", action="store_true",
+                        help="stop after the array's cell currents, for the cells testbench")
     arguments = parser.parse_args(argv)
     try:
         folder, header, netlist, supply = signoff_environment()
@@ -177,18 +260,20 @@ def main(argv=None):
         print(f"read_bitline_mv = {one_level * 1000:.2f}")
         print(f"read_zero_bitline_mv = {zero_level * 1000:.2f}")
 
-        worst, mean = None, []
         first = states()
-        for name, stored in (("cells_a", first), ("cells_b", 1 - first)):
+        stored_states, currents = (first, 1 - first), []
+        for name, stored in zip(("cells_a", "cells_b"), stored_states):
             deck = cell_deck(header, netlist, root, stored, supply, one_level, zero_level)
-            currents = differential(*parse_cells(run_ngspice(deck, folder, name)), stored)
-            mean.append(currents.mean())
-            low = currents.min()
-            worst = low if worst is None else min(worst, low)
-        print(f"cell_mean_ua = {np.mean(mean) / UA:.4f}")
+            currents.append(differential(*parse_cells(run_ngspice(deck, folder, name)), stored))
+        every = np.concatenate([current.ravel() for current in currents])
+        worst, cell_mean, cell_sigma = every.min(), float(every.mean()), float(every.std(ddof=1))
+        print(f"cell_mean_ua = {cell_mean / UA:.4f}")
+        print(f"cell_sigma_ua = {cell_sigma / UA:.4f}")
         print(f"cell_worst_ua = {worst / UA:.4f}")
+        if arguments.cells_only:
+            return 0
 
-        common = f"{0.5 * np.mean(mean) / UA:.3f}u"
+        common = f"{0.5 * cell_mean / UA:.3f}u"
         path = folder / "offset.sp"
         path.write_text(offset.deck(arguments.copies, common, header, netlist))
         session = offset.Ngspice(path, folder)
@@ -202,7 +287,32 @@ def main(argv=None):
         print(f"offset_sigma_ua = {sigma / UA:.4f}")
         print(f"margin_ratio = {margin_ratio(worst, sigma):.4f}")
         print(f"headroom_mv = {headroom:.2f}")
-    except (ReadpathError, offset.OffsetError) as error:
+
+        path, predicted, terms, measured = run_model(header, netlist, root, folder, supply, cell_mean,
+                                                     stored_states, currents)
+        print(f"clock_to_sae_ps = {path.clock_to_sae * 1e12:.1f}")
+        print(f"sae_buffer_ps = {path.sae_buffer * 1e12:.1f}")
+        print(f"latch_tau_ps = {path.regeneration.tau * 1e12:.2f}")
+        print(f"latch_rise_ps = {path.latch_rise * 1e12:.1f}")
+        print(f"latch_fall_ps = {path.latch_fall * 1e12:.1f}")
+        print(f"driver_rise_ps = {path.driver_rise * 1e12:.1f}")
+        print(f"driver_fall_ps = {path.driver_fall * 1e12:.1f}")
+        for bit, term in enumerate(terms):
+            print(f"model bit {bit}: regeneration {term['regeneration'] * 1e12:.1f} ps, total {term['total'] / readmodel.NS:.4f} ns")
+        print(f"model_access_ns = {predicted / readmodel.NS:.4f}")
+        print(f"transistor_access_ns = {measured / readmodel.NS:.4f}")
+        print(f"model_error_pct = {error_pct(predicted, measured):.3f}")
+
+        deck = readmodel.noise_deck(header, netlist, 0.5 * cell_mean)
+        log = run_ngspice(deck, folder, "noise")
+        noise = readmodel.input_noise(printed(log, "output_noise_v"), printed(log, "transimpedance_ohm"))
+        print(f"noise_ua = {noise / UA:.4f}")
+        failures, reads = draw(cell_mean, cell_sigma, offset_mean, sigma, noise)
+        print(f"reads_drawn = {reads}")
+        print(f"read_failures_drawn = {failures}")
+        print(f"draw_resolves_log10 = {np.log10(resolved_below(reads)):.2f}")
+        print(f"read_failure_log10 = {log10_rate(cell_mean, cell_sigma, offset_mean, sigma, noise):.2f}")
+    except (ReadpathError, offset.OffsetError, MeasureError, WaveError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

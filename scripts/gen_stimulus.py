@@ -92,7 +92,19 @@ def pattern_groups():
     return groups
 
 
+# readpath's transistor read: the sense latches start holding the complement of the word at
+# row 14, select 0 of the array's initial state, so every output bit moves, two up and two down
+READPATH_ADDRESS, READPATH_WORD, READPATH_PRESET = address(14, 0), 0b1010, 0b0101
+# the request goes in at the first edge that the sequencer can take after reset, and the run
+# ends when the slowest corner's output has settled
+READPATH_RESET_CYCLES = 2
+READPATH_SETTLE_CYCLES = 3
+READPATH_SAMPLE_AFTER_NS = 4.6
+
+
 def plan(bench, segment=None):
+    if bench == "readpath":
+        return [("read", READPATH_ADDRESS, READPATH_WORD, 1, 0)]
     primer_address, primer_word = address(1, 1), 0b0110
     operations = [("write", primer_address, primer_word), ("primer", primer_address, primer_word, 0, -1)]
     previous = primer_word
@@ -142,7 +154,9 @@ def level_points(changes, total_ns, vdd="{vddd}"):
 
 
 def build(bench, operations, energy_window_ns):
-    cycle = RESET_CYCLES + SETTLE_CYCLES
+    reset_cycles = READPATH_RESET_CYCLES if bench == "readpath" else RESET_CYCLES
+    sample_after_ns = READPATH_SAMPLE_AFTER_NS if bench == "readpath" else SAMPLE_AFTER_NS
+    cycle = reset_cycles + (READPATH_SETTLE_CYCLES if bench == "readpath" else SETTLE_CYCLES)
     requests = []
     for operation in operations:
         requests.append((cycle, operation))
@@ -157,21 +171,27 @@ def build(bench, operations, energy_window_ns):
             cycle += READ_CYCLES
     total_cycles = cycle + READ_CYCLES + 2
     total_ns = total_cycles * PERIOD_NS
+    if bench == "readpath":
+        # the run ends just after the one read's sampling point
+        total_ns = requests[-1][0] * PERIOD_NS + sample_after_ns + 0.2
 
     # inputs move at the falling clock edge, half a period clear of the sampling edge
     def change_time(request_cycle):
         return (request_cycle - 0.5) * PERIOD_NS
 
-    signals = {"RST_N": [(RESET_CYCLES * PERIOD_NS - 0.5, 1)], "CEN": [], "WEN": [], "SLEEP": []}
+    signals = {"RST_N": [(reset_cycles * PERIOD_NS - 0.5, 1)], "CEN": [], "WEN": [], "SLEEP": []}
     for bit in range(ADDRESS_BITS):
         signals[f"A{bit}"] = []
     for bit in range(DATA_BITS):
         signals[f"D{bit}"] = []
 
-    schedule = {"period_ns": PERIOD_NS, "total_ns": total_ns, "sample_after_ns": SAMPLE_AFTER_NS,
+    schedule = {"period_ns": PERIOD_NS, "total_ns": total_ns, "sample_after_ns": sample_after_ns,
                 "reads": [], "writes": []}
     if bench == "energy":
         schedule["window_ns"] = energy_window_ns
+        schedule["write_cycles"] = WRITE_CYCLES
+    if bench == "readpath":
+        schedule["preset_word"] = READPATH_PRESET
     word_ids = set()
     for request_cycle, operation in requests:
         if operation[0] == "sleep":
@@ -218,7 +238,7 @@ def build(bench, operations, energy_window_ns):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["macro", "pattern", "energy"])
+    parser.add_argument("bench", choices=["macro", "pattern", "energy", "readpath"])
     parser.add_argument("--segment", type=int, choices=[1, 2, 3],
                         help="pattern only: the group that this segment writes and reads")
     parser.add_argument("--out", type=Path, default=Path("benches/stimulus"))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from doolatch.measure import (MeasureError, access_time, charge, crossings, peak, word_at, words_ok, worst)
-from doolatch.readout import load_schedule, read_energy, read_swing, reads
+from doolatch.readout import block_energies, load_schedule, read_swing, reads
 from doolatch.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -157,15 +157,26 @@ def test_read_swing_picks_worst_node_in_either_order():
         assert where[1] == 14.0
 
 
-def test_read_energy_of_known_current():
-    waves, schedule = synthetic_bench(2.5, [0b1010, 0b0101])
-    time = waves["time"]
-    schedule["window_ns"] = 4.0
-    current = np.where((time > 10.6 * NS) & (time < 11.6 * NS), 1e-3, 10e-9)
-    waves["i(vvdda)"] = -current
-    energies, idle = read_energy(waves, schedule, VDD, idle_from_ns=2.0)
-    assert energies[0] == pytest.approx(VDD * (1e-3 * 1 * NS + 10e-9 * 3 * NS), rel=1e-2)
-    assert idle[1] == pytest.approx(10e-9, rel=1e-6)
+def test_block_energies_of_known_currents():
+    time = np.linspace(0, 10 * NS, 1001)
+    pulse = np.where((time > 2 * NS) & (time < 3 * NS), 1e-3, 0.0)
+    waves = {"time": time, "i(vrowdec)": -0.5 * pulse, "i(vfooter)": np.full(time.size, -10e-9)}
+    for index in range(4):
+        waves[f"i(vslice{index})"] = -pulse if index == 1 else np.zeros(time.size)
+    for index in range(16):
+        waves[f"i(vcolumn{index})"] = 0.25 * pulse if index in (4, 5) else np.zeros(time.size)
+    energies = block_energies(waves, VDD, 1 * NS, 9 * NS)
+    assert energies["decoder"] == pytest.approx(VDD * 0.5e-3 * NS, rel=2e-2)
+    assert energies["cells"] == pytest.approx(VDD * 0.5e-3 * NS, rel=2e-2)
+    assert energies["slices"] == pytest.approx(VDD * 0.5e-3 * NS, rel=2e-2)
+    assert energies["footer"] == pytest.approx(VDD * 10e-9 * 8 * NS, rel=1e-6)
+    assert energies["total"] == pytest.approx(VDD * (1.5e-3 * NS + 80e-18), rel=2e-2)
+    # a column source turned round would take the cells' share out of the wrong side
+    waves["i(vcolumn4)"] = -waves["i(vcolumn4)"]
+    assert block_energies(waves, VDD, 1 * NS, 9 * NS)["cells"] == pytest.approx(0.0, abs=1e-18)
+    del waves["i(vslice3)"]
+    with pytest.raises(WaveError):
+        block_energies(waves, VDD, 1 * NS, 9 * NS)
 
 
 def test_wave_file_good_missing_and_garbled():
@@ -185,3 +196,22 @@ def test_schedule_without_reads_fails():
         load_schedule(CASES / "schedule_no_reads.json")
     with pytest.raises(MeasureError, match="no such"):
         load_schedule(CASES / "absent.json")
+
+
+def test_macro_energies_of_known_current():
+    from doolatch.post.macro import access_energies
+    waves, schedule = synthetic_bench(2.5, [0b1010, 0b0101])
+    time = waves["time"]
+    schedule["read_cycles"] = 2
+    schedule["sleeps"] = [{"time_ns": 2.0, "wake_ns": 3.0}]
+    first, second = (read["time_ns"] for read in schedule["reads"] if read["counted"])
+    current = np.where((time > (first + 0.6) * NS) & (time < (first + 1.1) * NS), 2e-3, 0.0)
+    current += np.where((time > (second + 0.6) * NS) & (time < (second + 1.6) * NS), 1e-3, 0.0)
+    waves["i(vvdda)"] = -current
+    reads_energy, sleeps = access_energies(waves, schedule, VDD)
+    assert reads_energy[0] == pytest.approx(VDD * 1e-12, rel=2e-2)
+    assert reads_energy[1] == pytest.approx(VDD * 1e-12, rel=2e-2)
+    assert len(sleeps) == 1
+    del waves["i(vvdda)"]
+    with pytest.raises(WaveError):
+        access_energies(waves, schedule, VDD)

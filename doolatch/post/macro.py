@@ -2,9 +2,34 @@ import os
 import sys
 from pathlib import Path
 
-from doolatch.measure import MeasureError
+from doolatch.measure import MeasureError, charge, clock_edge
 from doolatch.readout import load_schedule, read_swing, reads, supply_from_environment
-from doolatch.waves import WaveError, read_wrdata
+from doolatch.waves import WaveError, column, read_wrdata
+
+NS = 1e-9
+WAKE_CYCLES = 3
+
+
+def window_energies(waves, vdd, starts, length, current="i(vvdda)"):
+    """Energy drawn from the supply source named in each window [start, start + length]."""
+    time, delivered = column(waves, "time"), -column(waves, current)
+    if not starts:
+        raise MeasureError("no window to take the energy of")
+    return [vdd * charge(time, delivered, start, start + length) for start in starts]
+
+
+def access_energies(waves, schedule, vdd):
+    """Energy of every counted read over its own cycles, and of each sleep from its edge to the end of the wake."""
+    time, clock = column(waves, "time"), column(waves, "v(clk)")
+    period = schedule["period_ns"] * NS
+    edges = [clock_edge(time, clock, read["time_ns"] * NS, vdd) for read in schedule["reads"] if read["counted"]]
+    reads_energy = window_energies(waves, vdd, edges, schedule.get("read_cycles", 4) * period)
+    sleeps = []
+    for sleep in schedule.get("sleeps", []):
+        edge = clock_edge(time, clock, sleep["time_ns"] * NS, vdd)
+        length = (sleep["wake_ns"] - sleep["time_ns"]) * NS + WAKE_CYCLES * period
+        sleeps += window_energies(waves, vdd, [edge], length)
+    return reads_energy, sleeps
 
 
 def main(schedule_name="macro", waves_name="macro.txt", swing=True, timed=True):
@@ -23,6 +48,11 @@ def main(schedule_name="macro", waves_name="macro.txt", swing=True, timed=True):
             if access is None:
                 raise MeasureError("a read showed no output edge, so the run has no access time")
             print(f"access_ns = {access:.4f}")
+        if "i(vvdda)" in waves:
+            reads_energy, sleeps = access_energies(waves, schedule, vdd)
+            print(f"read_cycle_pj = {max(reads_energy) * 1e12:.4f}")
+            for energy in sleeps:
+                print(f"sleep_cycle_pj = {energy * 1e12:.4f}")
         if swing:
             nodes = [name for name in waves if name.startswith("v(") and
                      any(key in name for key in (".bl", ".dl"))]

@@ -39,6 +39,7 @@ def main():
 
         gaps = []
         swing = 0.0
+        bitline_swing = 0.0
         lowest_supply = vdd
         supply_gap = 0.0
         assist = column(waves, "v(wa)")
@@ -66,8 +67,11 @@ def main():
                   f"{(flipped - ends[0]) / NS:+.3f} ns from the fall of WA, column supply "
                   f"{shortfall * 1000:.1f} mV below VDDA at the wordline fall")
             gaps.append((label, gap))
+            window = (write["time_ns"] * NS, write["time_ns"] * NS + 6 * period)
             for line in ("v(xdp.dl)", "v(xdp.dlb)"):
-                swing = max(swing, peak(time, column(waves, line), write["time_ns"] * NS, write["time_ns"] * NS + 6 * period))
+                swing = max(swing, peak(time, column(waves, line), *window))
+            for line in (f"v(bl{write['column']})", f"v(blb{write['column']})"):
+                bitline_swing = max(bitline_swing, peak(time, column(waves, line), *window))
 
         lost = []
         for held in schedule["held"]:
@@ -101,6 +105,7 @@ def main():
         label, gap = worst_gap(gaps)
         print(f"worst write: {label}")
         print(f"write_swing_mv = {swing * 1000:.1f}")
+        print(f"write_bitline_mv = {bitline_swing * 1000:.1f}")
         print(f"assist_vddc_min_mv = {lowest_supply * 1000:.1f}")
         print(f"assist_recovery_mv = {supply_gap * 1000:.2f}")
         print(f"rail_gap_pct = {gap:.3f}")

@@ -123,7 +123,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(sae)
-tran 10p 8n 0 50p
+tran 10p 7n 0 50p
 wrdata readpath_sequencer.txt v(clk) v(sae)
 .endc
 .end

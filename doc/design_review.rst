@@ -64,7 +64,7 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        polarity, while the wordline is on.
      - serious
      - Separating switches sized to limit the kick; swing measured through the wordline
-       fall; each word is read twice before it is rewritten (S1).
+       fall; each checkerboard word is read twice before it is rewritten (S1).
      - read_swing at every corner; function_corners and function_typical with the
        double read.
    * - R7
@@ -124,9 +124,11 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - A read that flips its own cell passes every row, because the latch has already
        taken the right value and each word is read once.
      - serious
-     - The macro testbench reads every word twice before it is rewritten and counts a
-       word only if both reads are right; the write testbench reads every written cell
-       back over its mismatch samples.
+     - The macro testbench reads every checkerboard word twice before it is rewritten
+       and counts a word only if both reads are right. Rows 0 and 15 hold opposite
+       values in a checkerboard, so each column and slice reads both values twice. The
+       inverse words are read once (32 ns less at every corner). The write testbench
+       reads every written cell back over its mismatch samples.
      - function_corners at every corner; write_flip over its samples, whose post script
        fails a run in which a written cell reads back wrong.
    * - S2

@@ -63,18 +63,21 @@ def deck(copies, common, header, netlist, bitline_cap="27f"):
     """Deck with one slice a copy, each read by its own differential current at CSEL0.
 
     The currents enter the bitline ports of column 0 as cell current would, from a source
-    with the bitline capacitance in parallel. Copy k takes common + idiff{k}/2 on BL0 and
-    common - idiff{k}/2 on BLB0, and SAE rises at 1 ns.
+    with the bitline capacitance in parallel. Copy k takes common on BL0 and BLB0, and its
+    own source ID{k} moves idiff/2 from BLB0 to BL0, so BL0 gets common + idiff/2 and BLB0
+    common - idiff/2. SAE rises at 1 ns.
     """
     lines = ["Doolatch sense offset search: one read of every copy", f".include {header}", f".include {netlist}",
-             ".option method=gear reltol=1e-3", "",
+             # trapezoidal at reltol 2e-3 saved 6 % of the search at ss_cold, every threshold unchanged
+             # noopiter goes straight to gmin stepping, 108 Newton iterations an operating point against 209
+             ".option method=trap reltol=2e-3 noopiter", "",
              "VVDDA VDDA 0 {vdd}", "VLOW LOW 0 0", "VHIGH HIGH 0 {vdd}",
              "VSAE SAE 0 pwl(0 0 1n 0 1.05n {vdd})", ""]
     for index in range(copies):
         lines += [
-            f".param idiff{index}=0",
-            f"IP{index} 0 BL{index} pwl(0 0 0.2n {{{common} + idiff{index} / 2}})",
-            f"IN{index} 0 BLB{index} pwl(0 0 0.2n {{{common} - idiff{index} / 2}})",
+            f"IP{index} 0 BL{index} pwl(0 0 0.2n {common})",
+            f"IN{index} 0 BLB{index} pwl(0 0 0.2n {common})",
+            f"ID{index} BLB{index} BL{index} pwl(0 0 0.2n 0)",
             f"CP{index} BL{index} 0 {bitline_cap}",
             f"CN{index} BLB{index} 0 {bitline_cap}",
             f"X{index} BL{index} LOW LOW LOW BLB{index} LOW LOW LOW HIGH HIGH HIGH HIGH LOW HIGH HIGH HIGH"
@@ -131,8 +134,11 @@ def decider(session, copies, supply, sample="2.9n", stop="3n", unresolved_limit=
     unresolved = [0] * copies
 
     def decide(currents):
-        commands = [f"alterparam idiff{index}={current:.6e}" for index, current in enumerate(currents)]
-        commands += ["reset", f"tran 10p {stop}"]
+        # alter in place, since alterparam needs a reset that parsed the deck again for 7 CPU-s a step
+        commands = [f"alter @id{index}[pwl] = [ 0 0 0.2n {current / 2:.6e} ]"
+                    for index, current in enumerate(currents)]
+        # a 25 ps step cap moved two copies of 32 by one last step at tt and ss_cold and halved the search
+        commands += [f"tran 10p {stop} 0 25p"]
         commands += [f"meas tran q{index} find v(Q{index}) at={sample}" for index in range(copies)]
         text = "".join(session.run(commands))
         decisions = []
@@ -140,7 +146,12 @@ def decider(session, copies, supply, sample="2.9n", stop="3n", unresolved_limit=
             found = re.search(rf"^\s*q{index}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
             if not found:
                 raise OffsetError(f"no output level for copy {index}")
-            level = float(found.group(1))
+            try:
+                level = float(found.group(1))
+            except ValueError:
+                level = float("nan")
+            if not np.isfinite(level):
+                raise OffsetError(f"copy {index}: output level {found.group(1)!r}")
             if abs(level - supply / 2) < 0.2 * supply:
                 unresolved[index] += 1
                 if unresolved[index] > unresolved_limit:

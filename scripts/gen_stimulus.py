@@ -97,7 +97,7 @@ def pattern_groups():
 READPATH_ADDRESS, READPATH_WORD, READPATH_PRESET = address(14, 0), 0b1010, 0b0101
 # the request goes in at the first edge that the sequencer can take after reset, and the run
 # ends when the slowest corner's output has settled
-READPATH_RESET_CYCLES = 2
+READPATH_RESET_CYCLES = 1
 READPATH_SETTLE_CYCLES = 3
 READPATH_SAMPLE_AFTER_NS = 4.6
 
@@ -123,11 +123,14 @@ def plan(bench, segment=None):
     else:
         raise ValueError(f"unknown bench {bench}")
 
-    # the macro sleeps between the two read passes of its first group, so the second pass
-    # reads back what the cells kept through sleep and wake
+    # The macro sleeps between the two read passes of its first group, so the second pass
+    # reads back what the cells kept through sleep and wake. The inverse group is read once:
+    # its second pass held each cell's other value through a second read, the mirror of the
+    # first group's, and cost 32 ns at every corner (note "Simulation time of the whole macro").
     word_count = 0
     for index, (writes, reads) in enumerate(groups):
-        added, previous = group(writes, reads, previous, word_count, 2 if bench == "macro" else 1,
+        passes = 2 if bench == "macro" and index == 0 else 1
+        added, previous = group(writes, reads, previous, word_count, passes,
                                 sleep=bench == "macro" and index == 0)
         operations += added
         word_count += len(reads)

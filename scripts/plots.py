@@ -101,6 +101,33 @@ def by_corner(values, row, highest, corners):
     return {corner: result[corner] for corner in corners}
 
 
+def logged(path, name):
+    """A figure that a testbench printed as 'name = value' in one of its logs; missing or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.M)
+    if len(found) != 1:
+        raise PlotError(f"{path}: {len(found)} lines of {name}, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise PlotError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{path}: {name} is not finite")
+    return value
+
+
+def logged_by_corner(spec, bench, log_name, name, corners, highest=True):
+    """A printed figure at each corner, the highest (or lowest) over the corner's sample folders."""
+    result = {}
+    for corner in corners:
+        folders = sorted((spec / bench).glob(f"{corner}_sample_*")) or [spec / bench / corner]
+        values = [logged(folder / log_name, name) for folder in folders]
+        result[corner] = max(values) if highest else min(values)
+    return result
+
+
 def load_limits(path):
     path = Path(path)
     try:
@@ -260,21 +287,34 @@ def draw_butterfly(data, name, path):
 
 
 def draw_corners(data, name, path):
-    figure, panels = plt.subplots(1, 2, figsize=(8, 3.4))
-    for axes, (label, unit, digits, values, (bound, level)) in zip(panels, data["panels"]):
+    figure, panels = plt.subplots(1, 3, figsize=(11, 3.4))
+    for axes, (label, unit, digits, values, bound_level, beside) in zip(panels, data["panels"]):
         corners = list(values)
-        axes.bar(corners, list(values.values()), width=0.6, color="tab:blue")
-        for position, value in enumerate(values.values()):
-            axes.annotate(f"{value:.{digits}f}", (position, value), ha="center", va="bottom", fontsize=8)
-        axes.axhline(level, color="tab:red", linestyle="--", linewidth=1.2,
-                     label=f"limit, {'at most' if bound == 'max' else 'at least'} {level:g}")
+        positions = np.arange(len(corners))
+        width = 0.38 if beside else 0.6
+        shift = width / 2 if beside else 0.0
+        axes.bar(positions - shift, list(values.values()), width=width, color="tab:blue", label="transistors")
+        for position, value in zip(positions - shift, values.values()):
+            axes.annotate(f"{value:.{digits}f}", (position, value), ha="center", va="bottom", fontsize=7)
+        top = max(values.values())
+        if beside:
+            axes.bar(positions + shift, list(beside.values()), width=width, color="tab:orange", label="model")
+            for position, value in zip(positions + shift, beside.values()):
+                axes.annotate(f"{value:.{digits}f}", (position, value), ha="center", va="bottom", fontsize=7)
+            top = max(top, *beside.values())
+        if bound_level:
+            bound, level = bound_level
+            axes.axhline(level, color="tab:red", linestyle="--", linewidth=1.2,
+                         label=f"limit, {'at most' if bound == 'max' else 'at least'} {level:g}")
+            top = max(top, level)
+        axes.set_xticks(positions, corners)
         axes.set_ylabel(f"{label} ({unit})" if unit else label)
-        axes.set_ylim(0, 1.15 * max(level, *values.values()))
-        axes.legend(loc="lower right", fontsize=8)
+        axes.set_ylim(0, 1.18 * top)
+        axes.legend(loc="lower right", fontsize=7)
         axes.tick_params(axis="x", labelsize=8)
         axes.grid(True, axis="y", linewidth=0.4, alpha=0.5)
-    figure.suptitle(f"Read access time and read margin ratio (lower of the samples) by corner, run {name}",
-                    fontsize=10)
+    figure.suptitle(f"Read access time with the model beside it, read energy at 1 GHz and read margin ratio "
+                    f"by corner, run {name}", fontsize=10)
     figure.tight_layout()
     save(figure, path, name)
 
@@ -341,15 +381,17 @@ def butterfly_data(spec, values):
             "corner": worst_entry["corner"], "sample": worst_entry["sample"]}
 
 
-def corners_data(values, limits):
-    panels = []
-    for row, label, highest, digits in (("read_access", "read access time", True, 2),
-                                        ("read_margin", "read margin ratio", False, 1)):
-        bound, level, corners = limit(limits, row)
-        per_corner = by_corner(values, row, highest, corners)
-        unit = figures(values, row)[0]["unit"]
-        panels.append((label, unit, digits, per_corner, (bound, level)))
-    return {"panels": panels}
+def corners_data(values, limits, spec):
+    bound, level, corners = limit(limits, "read_access")
+    access = by_corner(values, "read_access", True, corners)
+    model = logged_by_corner(spec, "readpath", "command.log", "model_access_ns", corners)
+    energy = logged_by_corner(spec, "macro", "post.log", "read_cycle_pj", corners)
+    margin_bound, margin_level, _ = limit(limits, "read_margin")
+    margin = by_corner(values, "read_margin", False, corners)
+    return {"panels": [
+        ("read access time", figures(values, "read_access")[0]["unit"], 2, access, (bound, level), model),
+        ("read energy per access at 1 GHz", "pJ", 2, energy, None, None),
+        ("read margin ratio", "", 1, margin, (margin_bound, margin_level), None)]}
 
 
 def main(argv=None):
@@ -372,7 +414,7 @@ def main(argv=None):
             (draw_read, read_data(spec, arguments.read_time), "read.png"),
             (draw_write, write_data(spec, values), "write.png"),
             (draw_butterfly, butterfly_data(spec, values), "butterfly.png"),
-            (draw_corners, corners_data(values, limits), "corners.png"),
+            (draw_corners, corners_data(values, limits, spec), "corners.png"),
         ]
     except (PlotError, WaveError, MeasureError, ButterflyError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from doolatch.offset import OffsetError, deck, search, spread
+from doolatch.offset import OffsetError, deck, decider, search, spread
 
 UA = 1e-6
 
@@ -59,7 +59,47 @@ def test_spread_of_known_values():
 def test_deck_drives_every_copy():
     text = deck(3, "8u", "header.spice", "netlist.spice")
     for index in range(3):
-        assert f".param idiff{index}=0" in text
-        assert f"{{8u + idiff{index} / 2}}" in text
-        assert f"{{8u - idiff{index} / 2}}" in text
+        assert f"IP{index} 0 BL{index} pwl(0 0 0.2n 8u)" in text
+        assert f"IN{index} 0 BLB{index} pwl(0 0 0.2n 8u)" in text
+        assert f"ID{index} BLB{index} BL{index} pwl(0 0 0.2n 0)" in text
         assert f" Q{index} VDDA 0 doolatch_datapath" in text
+
+
+class Session:
+    """Stands in for Ngspice: records the commands and answers with given output levels."""
+
+    def __init__(self, levels):
+        self.levels = levels
+        self.commands = []
+
+    def run(self, commands):
+        self.commands.append(commands)
+        return [f"q{index}                  =  {level}\n" for index, level in enumerate(self.levels)]
+
+
+def test_decider_alters_half_the_difference_into_bl():
+    session = Session([1.2, 0.0])
+    decisions = decider(session, 2, 1.2)([2 * UA, -3 * UA])
+    assert decisions == [1, 0]
+    commands = session.commands[0]
+    assert "alter @id0[pwl] = [ 0 0 0.2n 1.000000e-06 ]" in commands
+    assert "alter @id1[pwl] = [ 0 0 0.2n -1.500000e-06 ]" in commands
+    assert not any(command.startswith(("reset", "alterparam")) for command in commands)
+
+
+def test_decider_reads_levels_against_half_the_supply():
+    assert decider(Session([0.0, 1.08]), 2, 1.08)([0.0, 0.0]) == [0, 1]
+    assert decider(Session([0.6, 0.48]), 2, 1.08)([0.0, 0.0]) == [1, 0]
+
+
+def test_decider_fails_on_a_missing_or_unresolved_output():
+    with pytest.raises(OffsetError):
+        decider(Session([1.2]), 2, 1.2)([0.0, 0.0])
+    for garbled in ("nan", "1.2e", "inf"):
+        with pytest.raises(OffsetError):
+            decider(Session([1.2, garbled]), 2, 1.2)([0.0, 0.0])
+    decide = decider(Session([0.6]), 1, 1.2, unresolved_limit=2)
+    decide([0.0])
+    decide([0.0])
+    with pytest.raises(OffsetError):
+        decide([0.0])

@@ -150,3 +150,33 @@ def test_square_sits_between_the_curves(name, q_high):
     else:
         assert q == pytest.approx(np.interp(qb, vin, q_out), abs=1e-3)
         assert qb + side == pytest.approx(np.interp(q + side, vin, qb_out), abs=1e-3)
+
+
+def test_logged_figure_known_missing_repeated_and_garbled(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("read at 7 ns: expected a read a\nread_cycle_pj = 1.2500\naccess_ns = 3.1\n")
+    assert plots.logged(log, "read_cycle_pj") == pytest.approx(1.25)
+    with pytest.raises(plots.PlotError):
+        plots.logged(log, "sleep_cycle_pj")
+    log.write_text("read_cycle_pj = 1.25\nread_cycle_pj = 1.30\n")
+    with pytest.raises(plots.PlotError):
+        plots.logged(log, "read_cycle_pj")
+    log.write_text("read_cycle_pj = nan-ish\n")
+    with pytest.raises(plots.PlotError):
+        plots.logged(log, "read_cycle_pj")
+    with pytest.raises(plots.PlotError):
+        plots.logged(tmp_path / "absent.log", "read_cycle_pj")
+
+
+def test_logged_by_corner_takes_the_worst_sample_in_both_orders(tmp_path):
+    for first, second in ((3.1, 3.4), (3.4, 3.1)):
+        for sample, value in ((1, first), (2, second)):
+            folder = tmp_path / "spec" / "readpath" / f"tt_sample_{sample}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "command.log").write_text(f"model_access_ns = {value}\n")
+        spec = tmp_path / "spec"
+        assert plots.logged_by_corner(spec, "readpath", "command.log", "model_access_ns", ["tt"]) == {"tt": 3.4}
+        assert plots.logged_by_corner(spec, "readpath", "command.log", "model_access_ns", ["tt"],
+                                      highest=False) == {"tt": 3.1}
+    with pytest.raises(plots.PlotError):
+        plots.logged_by_corner(spec, "readpath", "command.log", "model_access_ns", ["tt", "ss_cold"])

@@ -48,3 +48,19 @@ The write testbench keeps gear at reltol 1e-3. On four mismatch samples at ff_ho
 ## Measured after the change of method
 
 The whole run of `.ci/run` on a fresh clone of 8b105c1, pinned to 6 cores, took 49 minutes of wall time and 262 CPU minutes (macro 88, readpath 66, write 54, pattern about 41, energy 8). A run pinned to two cores is recorded in the README. The plan's 200 CPU minutes are still missed by about a third. What is left would change what the testbenches cover or how the sequencer works: a write of five cycles and a read of three (the sequencer taking the next request on the last edge of an access) would shorten the macro deck to about 200 ns and the pattern by a fifth, and dropping the write testbench's four read-backs or the inverse group's second read pass in the macro deck would remove another 20 CPU minutes or so, with the coverage they give. None of these was made.
+
+Three more settings were tried on 2026-12-25, each on a copy of a run folder of the sign-off of f98fdb6, run by ngspice alone (the copies are not committed):
+
+| Deck | Setting | CPU (s) | Figures |
+|---|---|---|---|
+| write, tt sample 1 | gear at reltol 1e-3 (as signed off) | 38.8 | rail gap 3.536 % |
+| write, tt sample 1 | the same with KLU | 32.8 | rail gap 3.536 % |
+| write, ss_cold sample 9 | gear at reltol 1e-3 (as signed off) | 37.2 | rail gap 2.666 % |
+| write, ss_cold sample 9 | the same with KLU | 32.8 | rail gap 2.666 % |
+| macro, first 24 ns at tt | trapezoidal at reltol 2e-3, KLU (as signed off) | 122.7 | |
+| macro, first 24 ns at tt | the same with `bypass=1` | 126.5 | |
+| macro, first 24 ns at tt | the same with abstol 1e-10 and vntol 1e-5 | 124.6 | |
+
+The write testbench now uses KLU, which saves about a seventh of its 80 runs. Neither device bypass nor looser absolute tolerances shortened the macro deck, whose time goes into the compiled models' evaluation.
+
+The macro deck now reads the inverse group once (222 ns against 254). Its second pass read each cell's other value a second time, but rows 0 and 15 hold opposite values in the checkerboard group, whose two passes already read both values twice on every column and slice. The pattern reads each word once, as before.

@@ -71,6 +71,7 @@ module doolatch_sequencer #(
 
   logic                 idle;
   logic                 ready;
+  logic                 select_ready;
   logic                 asleep;
   logic [READ_END-1:0]  read_phase;
   logic [WRITE_END-1:0] write_phase;
@@ -96,6 +97,7 @@ module doolatch_sequencer #(
     if (!reset_n) begin
       idle        <= 1'b1;
       ready       <= 1'b0;
+      select_ready <= 1'b0;
       busy        <= 1'b1;
       asleep      <= 1'b0;
       read_phase  <= '0;
@@ -103,6 +105,7 @@ module doolatch_sequencer #(
     end else begin
       idle        <= idle_next;
       ready       <= idle_next;
+      select_ready <= idle_next;
       busy        <= ~idle_next;
       asleep      <= asleep_next;
       read_phase  <= read_token[READ_END-1:0];
@@ -111,22 +114,35 @@ module doolatch_sequencer #(
 
   // capture bank
   // The bank is clocked only on an accepted request, so it needs no hold mux.
-  // The column select is stored decoded to keep the fan-out of each bit at two.
-  logic [3:0] select;
-
   doolatch_clock_gate capture_gate (.clock(clock), .enable(accept), .gated_clock(gated_clock));
   doolatch_tree_buffer capture_buffer (.in(gated_clock), .out(capture_clock));
 
   always_ff @(posedge capture_clock or negedge reset_n)
     if (!reset_n) begin
-      row    <= '0;
-      select <= '0;
-      data   <= '0;
+      row  <= '0;
+      data <= '0;
     end else begin
-      row    <= a[5:2];
-      select <= 4'b0001 << a[1:0];
-      data   <= d;
+      row  <= a[5:2];
+      data <= d;
     end
+
+  // column select
+  // The select sets the column window one edge after the capture, and the
+  // gated clock reaches the bank too late for that edge at the slow corner.
+  // It is therefore held on the main clock, with its hold mux on the
+  // half-cycle path from CEN. The mux takes its enable from a copy of ready,
+  // so that the accept net keeps its fan-out. The select is stored decoded to
+  // keep the fan-out of each bit at two.
+  logic [3:0] select;
+  logic       select_load;
+
+  assign select_load = select_ready & cen;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)
+      select <= '0;
+    else if (select_load)
+      select <= 4'b0001 << a[1:0];
 
   // output windows
   // Each windowed output is set by the phase token one edge before its

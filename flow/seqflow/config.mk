@@ -23,9 +23,8 @@ export MAKE_TRACKS = $(SEQFLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(SEQFLOW_DIR)/fastroute.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 holds for the clock nets too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# clock_tree.tcl builds the tree and has clock_tree_synthesis skip the clock.
+export PRE_CTS_TCL = $(SEQFLOW_DIR)/clock_tree.tcl
 
 export HOLD_SLACK_MARGIN = 0.05
 

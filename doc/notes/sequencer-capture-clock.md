@@ -10,4 +10,8 @@ The gated clock now passes a kit sg13g2_buf_8 (doolatch_tree_buffer), like the c
 
 ## Consequence for the macro's inputs
 
-A and D are captured on that late clock, so they must be held after the CLK edge for at least the gated clock's insertion delay. At tt the gated clock reaches the capture registers 0.29 ns after CLK, and at ss_cold about 0.45 ns (ROW's clock to output less a register's). A testbench that changes A or D at the clock edge can capture the new value. The committed stimuli change inputs half a cycle after the edge. WEN and CEN go to registers on the clock root and need no more hold than any register.
+A[5:2] and D are captured on that late clock, so they must be held after the CLK edge for at least the gated clock's insertion delay. At tt the gated clock reaches the capture registers 0.29 ns after CLK, and at ss_cold about 0.45 ns (ROW's clock to output less a register's). A testbench that changes A or D at the clock edge can capture the new value. The committed stimuli change inputs half a cycle after the edge. WEN, CEN and, since the column select left the bank, A[1:0] go to registers on the clock root and need no more hold than any register.
+
+## Later change
+
+To close the routed timing at the slow Liberty corner, the decoded column select is now a register on the main clock with a hold mux, and the bank behind the clock gate holds ROW and DATA alone, eight registers (note "Sequencer slack at the slow corner").

@@ -22,33 +22,34 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are still schematics with estimated wire loads and the kit's junction areas. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 8b105c1, on 2026-12-24, pinned to 6 cores (`taskset -c 2-7`) while a run pinned to the other two cores was going on. The macro configuration `signoff/doolatch.toml` ended SIGNOFF OPEN and the slice's configuration `signoff/datapath.toml` ended SIGNOFF PASS. Every row that is missed or not built yet stands in `signoff/pending`.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit b9558e0, on 2026-12-25, pinned to 6 cores (`taskset -c 2-7`). Its rows all passed, and its check of the planted faults failed, because the logic fault's patch no longer applied to the changed sequencer RTL; the patch was made again on the next commit, and the run that followed is in the CPU table. Every row that is missed stands in `signoff/pending`.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|
-| read_access | at most 5 ns | 3.726 ns (ss_cold); tt 3.068, ff_hot 2.822, sf_cold 3.315, fs_hot 3.468 | yes |
-| read_swing | at most 500 mV | 396.6 mV (ff_hot); tt 308.4, ss_cold 225.0, sf_cold 243.6, fs_hot 346.6 | yes |
+| read_access | at most 5 ns | 3.721 ns (ss_cold); tt 3.074, ff_hot 2.825, sf_cold 3.320, fs_hot 3.473 | yes |
+| read_swing | at most 500 mV | 395.9 mV (ff_hot); tt 309.5, ss_cold 225.2, sf_cold 243.6, fs_hot 351.6 | yes |
 | write_flip | at most 10 %, 16 mismatch samples | 4.242 % (ff_hot); tt 3.667, ss_cold 2.696, sf_cold 2.714, fs_hot 4.048 | yes |
 | read_energy | at most 2.5 pJ | 2.187 pJ (tt), 12.5 % of margin | yes |
 | standby_leakage | at most 1000 nA | 979.1 nA (ff_hot, sleep, clock stopped) | yes |
-| read_margin | at least 6, 2 samples | 12.7 (ss_cold); the offset mean is stated beside it in the datasheet | yes |
+| read_margin | at least 6, 2 samples | 13.0 (ss_cold); the offset mean is stated beside it in the datasheet | yes |
 | read_snm | at least 120 mV, 30 samples | 209.9 mV (fs_hot) | yes |
 | function_typical | at least 60 words | 60 (tt) | yes |
 | function_corners | at least 16 words | 16 at every corner, with a sleep and wake between the read passes | yes |
+| model_access | at most 15 %, 2 samples | 3.06 % (ss_cold); tt 1.65, ff_hot 1.57, sf_cold 2.29, fs_hot 2.89 (model against the transistor read) | yes |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 and 0 (cocotb testbench and Icarus reset test on the RTL) | yes |
 | sequencer_routed | no violation | 0 (the kit's stock flow, 1 GHz) | yes |
+| sequencer_slack_slow | at least 0 ns | +0.042 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | yes |
 | sequencer_slack_fast | at least 0 ns | +0.116 ns (fast Liberty corner, 5 % derate) | yes |
-| sequencer_slack_slow | at least 0 ns | -0.310 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | no |
-| model_access | at most 15 % | no figure: the model is not built | no |
 | slice_read (slice configuration) | at least 8 reads | 8 at every corner, extracted slice | yes |
 | slice_read_cold_high_supply (the project's own row) | at least 8 reads | 8 at ff and fs, 1.32 V, -40 C | yes |
 | decode_rows (the project's own row) | at least 16 rows | 16 at every corner | yes |
 | sleep_clamp_low, sleep_clamp_high (the project's own rows) | 400 to 600 mV | 413.1 mV (sf_cold) to 566.7 mV (ff_hot); tt 484.6, ss_cold 435.0, fs_hot 481.2 | yes |
 | hold_snm (the project's own row) | at least 100 mV, 30 samples | 175.7 mV (fs_hot); tt 250.2, ss_cold 207.1, ff_hot 260.9, sf_cold 198.2 | yes |
-| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.068 ns (tt) | no |
+| cell_read_current (the project's own row) | at least 8 uA, 2 samples | 11.28 uA (fs_hot); tt 15.26, ss_cold 11.76, ff_hot 17.93, sf_cold 13.10 | yes |
+| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.074 ns (tt) | no |
 | standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 979.1 nA (ff_hot) | no |
 
-The planted faults were caught in the same run: row-address input A0 of the decoder tied to VSS turned decode_rows into a miss, BUSY falling one edge early after a write failed sequencer_bench (1106 failed checks), and a missing via stack on the sense amplifier's source node failed the slice's LVS.
+The read-path model (`model/`, page `doc/model.md`) predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 1.4 to 3.1 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-35 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath; under it readpath's read_margin falls to 2.7 at ss_cold, measured once with `signoff sim` outside CI), and a missing via stack on the sense amplifier's source node (the slice's LVS).
 
 ### CPU time
 

@@ -22,7 +22,7 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit b9558e0, on 2026-12-25, pinned to 6 cores (`taskset -c 2-7`). Its rows all passed, and its check of the planted faults failed, because the logic fault's patch no longer applied to the changed sequencer RTL; the patch was made again on the next commit, and the run that followed is in the CPU table. Every row that is missed stands in `signoff/pending`.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 46e1f33, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. The figures are the same, value for value, as those of the run of b9558e0 (table below), which the plots were drawn from. The only entry of `signoff/pending` is the CPU budget.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|
@@ -49,37 +49,43 @@ The data path slice is drawn, and every row that uses it simulates its extracted
 | read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.074 ns (tt) | no |
 | standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 979.1 nA (ff_hot) | no |
 
-The read-path model (`model/`, page `doc/model.md`) predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 1.4 to 3.1 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-35 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath; under it readpath's read_margin falls to 2.7 at ss_cold, measured once with `signoff sim` outside CI), and a missing via stack on the sense amplifier's source node (the slice's LVS).
+The read-path model (`model/`, page "Read-path model") predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 1.4 to 3.1 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-35 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath; under it readpath's read_margin falls to 2.7 at ss_cold, measured once with `signoff sim` outside CI), and a missing via stack on the sense amplifier's source node (the slice's LVS).
 
 ### CPU time
 
-The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine. Four runs were made on fresh clones with an empty HOME:
+The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100 minutes on a two-core machine, and CI itself stops at 120 minutes. Runs on fresh clones with an empty HOME:
 
 | Run | Commit | Cores | Wall time | CPU time (user plus system) | Verdict |
 |---|---|---|---|---|---|
 | `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8b105c1 | 6 | 49 min | 262 min | rc 0, OPEN and PASS |
-| `taskset -c 2-7 /usr/bin/time -v .ci/run` | 8fb2a04 | 6 | 51 min | 273 min | rc 0, OPEN and PASS |
 | `taskset -c 0,1 /usr/bin/time -v .ci/run` | 2d73e5b | 2 | 137 min | 270 min | rc 2, FAIL and PASS |
 | `/usr/bin/time -v .ci/run` | f98fdb6 | 8 | 36 min | 241 min | rc 0, OPEN and PASS |
+| `taskset -c 2-7 /usr/bin/time -v .ci/run` | b9558e0 | 6 | 56.7 min | 265 min | rc 2, FAIL (faults) and PASS |
+| `taskset -c 0,1 /usr/bin/time -v .ci/run` | b9558e0 | 2 | stopped after 62 min | | not finished |
+| `/usr/bin/time -v .ci/run` | 46e1f33 | 8 | 39.9 min | 248 min | rc 0, PASS and PASS |
 
-The first three runs went on at the same time on the same 8-core machine, each on its own cores; the last had the machine to itself. The two-core run was made on an earlier commit, with the old sleep clamp: its footer run at ss_cold hung until signoff's time-out of 30 minutes, and the write testbench found no operating point at ss_cold in one sample (note "Operating point of the write testbench at ss_cold"), which made the macro configuration's verdict FAIL. Without the half hour of the hung footer run, that run would have needed about 120 minutes on two cores. Every run misses the budget: the whole run takes 241 to 273 CPU minutes against 200, and on two cores about two hours against 100 minutes, which is also CI's limit. The budget stands in `signoff/pending`. The table gives each testbench's time in the 6-core run as the wall time of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with six running at once.
+The two runs of b9558e0 went on at the same time, each on its own cores. In the 6-core run every row passed, but the logic fault's patch no longer applied to the changed sequencer RTL, which failed the faults check; the two-core run was stopped after 62 minutes, with the macro testbench done and 33 of the 80 write runs, because it would have ended with the same verdict after more than two hours. The patch was made again in 46e1f33, whose run had the machine to itself. The two-core run of 2d73e5b had the old sleep clamp, whose footer run at ss_cold hung until signoff's time-out of 30 minutes.
+
+No two-core run of the final commit was made. At 248 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 46e1f33 as the sum of the wall times of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|
-| macro | 5 | 88 min | 20 min (ff_hot) |
-| readpath | 10 | 66 min | 7.5 min |
-| write | 80 | 54 min | 1.3 min |
-| pattern | 1 (3 segments side by side) | 14 min, about 41 CPU minutes | 14 min |
-| energy | 1 | 8.2 min | 8.2 min |
-| footer | 5 | 4.5 min | 1.0 min |
-| standby | 1 (12 us of sleep) | 3.5 min | 3.5 min |
-| seqflow | 1 | 1.7 min | 1.7 min |
+| macro | 5 | 87.2 min | 19.6 min (ff_hot) |
+| readpath | 10 | 53.6 min | 6.0 min |
+| write | 80 | 47.0 min | 0.8 min |
+| pattern | 1 (3 segments side by side) | 13.2 min, about 39 CPU minutes | 13.2 min |
+| energy | 1 | 8.1 min | 8.1 min |
+| cells | 10 | 5.1 min | 0.6 min |
+| standby | 1 (12 us of sleep and a wake) | 4.4 min | 4.4 min |
+| footer | 5 | 4.3 min | 1.1 min |
+| seqflow | 1 | 1.4 min | 1.4 min |
 | hold, snm | 150 each | 1.2 and 0.9 min | under 0.1 min |
-| decode | 5 | 0.8 min | 0.2 min |
+| decode | 5 | 0.7 min | 0.2 min |
 | seqbench | 1 | under 0.1 min | |
+| planted faults (cells at 5 corners, decode, seqbench) | | 3.4 min | |
 | slice configuration (DRC, LVS, extraction, 7 slice runs, layout fault) | | under 1 min | |
 
-The macro and pattern decks now take trapezoidal steps at a reltol of 2e-3, which cut their CPU by a third and moved the access time by 8 to 11 ps (note "Simulation time of the whole macro"). The energy deck's primer read no longer waits a 20 MHz window (135 ns against 181), and the offset search takes six steps instead of seven. The write testbench keeps gear at 1e-3, because looser settings read its rail gap low. The macro deck cannot reach the plan's 163 ns, because its 16 writes of six cycles and 32 reads of four cycles alone take 224 ns, and it also sleeps and wakes between its two read passes (254 ns).
+The macro and pattern decks take trapezoidal steps at a reltol of 2e-3, the write testbench uses KLU, the offset search runs without a reset between its steps and with a 25 ps step cap (note "Cost of the offset search"), and the macro reads its inverse group once (222 ns against 254). Readpath now also holds the model's block runs and its transistor read (about 2 CPU minutes a run), and the model's planted fault is aimed at the cells testbench, about a twentieth of readpath. What is left would change the sequencer's cycle counts (a write of five cycles would take about 9 % off the macro and pattern decks) or what the testbenches cover (note "Simulation time of the whole macro").
 
 ## Use
 
@@ -102,9 +108,10 @@ The flow uses ngspice with the kit's compiled models, Icarus Verilog (including 
 | `rtl/` | the sequencer, its synthesis makefile, its self-check, and in `rtl/tb/` its cocotb testbench, phase-table model and reset test |
 | `benches/` | the ngspice testbenches; `benches/stimulus/` is typed out by the scripts in `scripts/` |
 | `doolatch/` | measurement code, the post scripts of the testbenches, the pattern and read-path commands |
+| `model/` | the read-path model: access time and read-failure rate from block figures |
 | `sizing/` | sizing sweeps and the tables they write |
 | `layout/` | the drawing script of the data path slice, its picture and the project's own measure of two kit rules |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet, review table, crossing runs and notes on design failures |
+| `doc/` | datasheet, the model's page, review table, crossing runs and notes on design failures |
 | `flow/` | the sequencer's settings for the kit's stock OpenROAD flow, run by `scripts/seqflow.py` |
 | `tests/` | unit tests of the measurement code, their inputs, and the planted faults |

@@ -51,7 +51,7 @@ That ratio keeps the read stable but fights the write, so every write lowers the
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit b9558e0 (2026-12-25, pinned to 6 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 46e1f33 (2026-12-25, 8 cores), which runs both sign-off configurations; the run of b9558e0 the same day, from which the plots are drawn, gave the same figures. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit b955
 | Sequencer worst slack, fast Liberty corner, 5 % derate | +0.116 ns | scripts/seqflow.py | at least 0 |
 | Sequencer checks failed, cocotb testbench; outputs unknown after reset | 0; 0 | RTL in Icarus | 0; 0 |
 
-The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. The plots in this datasheet are drawn from the same run by `scripts/plots.py` (`make plots`).
+The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. The plots in this datasheet are drawn from the run of b9558e0 by `scripts/plots.py` (`make plots`).
 
 ![read access time with the model, read energy and read margin ratio by corner](img/corners.png)
 

@@ -169,8 +169,8 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - serious
      - Every testbench budgeted as simulated time, sleep and wake inside the existing
        macro deck, faults aimed at the shortest testbench. The macro deck cannot reach
-       the planned 163 ns, because its 16 writes of 6 cycles and 32 reads of 4 cycles
-       alone take 224 ns.
+       the planned 163 ns, because its 16 writes of 6 cycles and 24 reads of 4 cycles
+       alone take 192 ns (222 ns with reset, primer and sleep).
      - the measured CI run in the README; the budget stays on the pending list
        (cpu_budget).
    * - R17

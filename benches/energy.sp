@@ -36,21 +36,7 @@ VCOLUMN14 VDDC_SLICE14 VDDC14 0
 VCOLUMN15 VDDC_SLICE15 VDDC15 0
 
 * inputs through the kit's buffers
-XBCLK CLK STIM_CLK VDDD 0 sg13g2_buf_2
-XBRST RST_N STIM_RST_N VDDD 0 sg13g2_buf_2
-XBCEN CEN STIM_CEN VDDD 0 sg13g2_buf_2
-XBWEN WEN STIM_WEN VDDD 0 sg13g2_buf_2
-XBSLEEP SLEEP STIM_SLEEP VDDD 0 sg13g2_buf_2
-XBA0 A0 STIM_A0 VDDD 0 sg13g2_buf_2
-XBA1 A1 STIM_A1 VDDD 0 sg13g2_buf_2
-XBA2 A2 STIM_A2 VDDD 0 sg13g2_buf_2
-XBA3 A3 STIM_A3 VDDD 0 sg13g2_buf_2
-XBA4 A4 STIM_A4 VDDD 0 sg13g2_buf_2
-XBA5 A5 STIM_A5 VDDD 0 sg13g2_buf_2
-XBD0 D0 STIM_D0 VDDD 0 sg13g2_buf_2
-XBD1 D1 STIM_D1 VDDD 0 sg13g2_buf_2
-XBD2 D2 STIM_D2 VDDD 0 sg13g2_buf_2
-XBD3 D3 STIM_D3 VDDD 0 sg13g2_buf_2
+.include benches/macro_inputs.inc
 
 XSEQ CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY
 + ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N DATA0 DATA1 DATA2 DATA3
@@ -74,15 +60,7 @@ Xdp3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 VDDC_SLICE12 VDDC_SLICE13 VDDC_
 + EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA3 Q3 VDDA_SLICE3 0 doolatch_datapath
 
 * output loads
-XLQ0 LQ0 Q0 VDDD 0 sg13g2_buf_1
-XLQ1 LQ1 Q1 VDDD 0 sg13g2_buf_1
-XLQ2 LQ2 Q2 VDDD 0 sg13g2_buf_1
-XLQ3 LQ3 Q3 VDDD 0 sg13g2_buf_1
-XLBUSY LBUSY BUSY VDDD 0 sg13g2_buf_1
-CQ0 Q0 0 10f
-CQ1 Q1 0 10f
-CQ2 Q2 0 10f
-CQ3 Q3 0 10f
+.include benches/macro_loads.inc
 
 .control
 set num_threads=1

@@ -87,15 +87,7 @@ Xdp3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 VDDC_SLICE12 VDDC_SLICE13 VDDC_
 + EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA3 Q3 VDDA_SLICE3 0 doolatch_datapath
 
 * output loads
-XLQ0 LQ0 Q0 VDDD 0 sg13g2_buf_1
-XLQ1 LQ1 Q1 VDDD 0 sg13g2_buf_1
-XLQ2 LQ2 Q2 VDDD 0 sg13g2_buf_1
-XLQ3 LQ3 Q3 VDDD 0 sg13g2_buf_1
-XLBUSY LBUSY BUSY VDDD 0 sg13g2_buf_1
-CQ0 Q0 0 10f
-CQ1 Q1 0 10f
-CQ2 Q2 0 10f
-CQ3 Q3 0 10f
+.include benches/macro_loads.inc
 
 .control
 set num_threads=1

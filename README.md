@@ -22,7 +22,7 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 46e1f33, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. The figures are the same, value for value, as those of the run of b9558e0 (table below), which the plots were drawn from. The only entry of `signoff/pending` is the CPU budget.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 46e1f33, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. The figures are the same, value for value, as those of the run of b9558e0 (table below), which the plots were drawn from. `signoff/pending` holds no row of the specification: it lists the CPU budget, the energy split inside the slice and a mismatch run of the sleep clamp, none of them built or met yet.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|

@@ -87,17 +87,24 @@ def reads(waves, schedule, vdd, clock="v(clk)", outputs=("v(q0)", "v(q1)", "v(q2
 
 
 def read_swing(waves, schedule, vdd, nodes, clock="v(clk)"):
-    """Worst peak, in volts, of the named nodes over every counted read, from its clock edge to the next request."""
+    """Worst peak, in volts, of the named nodes over every counted read, from the edge that opens its
+    wordline and column to its last edge before the next request.
+
+    The capture edge is left out because a write closes its column on the edge that captures the
+    next request, and its lift is still decaying there before the read has touched the bitlines.
+    """
     time = column(waves, "time")
     clock_wave = column(waves, clock)
-    length = schedule.get("read_cycles", 4) * schedule["period_ns"] * NS
+    period = schedule["period_ns"] * NS
+    opening = schedule.get("read_open_cycles", 1) * period
+    end = schedule.get("read_cycles", 4) * period
     worst_value, worst_where = None, None
     for read in schedule["reads"]:
         if not read["counted"]:
             continue
         edge = clock_edge(time, clock_wave, read["time_ns"] * NS, vdd)
         for node in nodes:
-            value = peak(time, column(waves, node), edge, edge + length)
+            value = peak(time, column(waves, node), edge + opening, edge + end)
             if worst_value is None or value > worst_value:
                 worst_value, worst_where = value, (node, read["time_ns"])
     if worst_value is None:

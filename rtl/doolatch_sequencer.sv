@@ -4,7 +4,7 @@ module doolatch_sequencer #(
   parameter int SETUP_CYCLES    = 1,  // capture to wordline on
   parameter int SENSE_CYCLES    = 1,  // read: wordline on to sense enable
   parameter int HOLD_CYCLES     = 1,  // read: sense enable to close
-  parameter int CLAMP_CYCLES    = 0,  // write: wordline on to write enable and assist
+  parameter int CLAMP_CYCLES    = 0,  // write: wordline, assist and column select on to column release and write enable
   parameter int ASSIST_CYCLES   = 2,  // write: write enable to end of assist
   parameter int RECOVERY_CYCLES = 1,  // write: end of assist to wordline off
   parameter int RELEASE_CYCLES  = 1,  // write: wordline off to column release
@@ -61,13 +61,14 @@ module doolatch_sequencer #(
   // place per edge, so the chain also records WEN for the whole access. The
   // token vectors put the request of the capture edge in front of each chain.
   // SLEEP is looked at only on an idle edge, and a request on that edge wins.
-  // The wake token joins the write chain WAKE_CYCLES places before its end,
-  // past every set term, so that it only clears windows that are already
-  // closed and then returns the state to idle.
-  localparam int WAKE_ENTRY = WRITE_END - WAKE_CYCLES;
+  // A write turns idle one edge before its end, so that the edge that closes
+  // its column also takes the next request. The wake token joins the write
+  // chain WAKE_CYCLES places before that, past every set term, so that it only
+  // clears windows that are already closed and then returns the state to idle.
+  localparam int WAKE_ENTRY = WRITE_END - 1 - WAKE_CYCLES;
 
   if (WAKE_CYCLES < 1 || WAKE_ENTRY < WRITE_DRIVE)
-    $error("WAKE_CYCLES must be 1 to ASSIST_CYCLES + RECOVERY_CYCLES + RELEASE_CYCLES");
+    $error("WAKE_CYCLES must be 1 to ASSIST_CYCLES + RECOVERY_CYCLES + RELEASE_CYCLES - 1");
 
   logic                 idle;
   logic                 ready;
@@ -91,7 +92,7 @@ module doolatch_sequencer #(
   assign stay_n      = ~(asleep & sleep);
   assign asleep_next = ~(enter_n & stay_n);
   assign wake        = asleep & ~sleep;
-  assign idle_next   = (idle & ~(ready & (cen | sleep))) | read_phase[READ_END-1] | write_phase[WRITE_END-1];
+  assign idle_next   = (idle & ~(ready & (cen | sleep))) | read_phase[READ_END-1] | write_phase[WRITE_END-2];
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -154,9 +155,13 @@ module doolatch_sequencer #(
   // registers drive only their ports.
   // The column window has its own start register and an active-low keep
   // register, so that column_off is one AOI of registers and EQ can take the
-  // sleep terms in its second gate.
+  // sleep terms in its second gate. A write selects its column with the
+  // wordline and releases its clamp CLAMP_CYCLES later, so then the clamp
+  // window has start and copy registers of its own and shares the keep
+  // register.
   (* keep *) logic       wordline_set;
   (* keep *) logic [3:0] column_off;
+  (* keep *) logic [3:0] clamp_on;
   logic       wordline_close;
   logic       column_start, column_keep;
   logic       wordline_copy, sense_copy, write_copy, assist_copy;
@@ -168,8 +173,26 @@ module doolatch_sequencer #(
   assign wordline_next = wordline_set | (wordline_copy & ~wordline_close);
   assign sense_next    = read_phase[READ_SENSE-1] | (sense_copy & ~read_phase[READ_END-1]);
   assign write_next    = write_phase[WRITE_DRIVE-1] | (write_copy & ~write_phase[WRITE_END-1]);
-  assign assist_next   = write_phase[WRITE_DRIVE-1] | (assist_copy & ~write_phase[WRITE_ASSIST-1]);
+  assign assist_next   = write_phase[SETUP_CYCLES-1] | (assist_copy & ~write_phase[WRITE_ASSIST-1]);
   assign column_off    = ~(({4{column_start}} & select) | (column_copy & {4{column_keep}}));
+
+  if (CLAMP_CYCLES == 0) begin : clamp_with_select
+    assign clamp_on = column_off;
+  end else begin : clamp_window
+    logic       release_start;
+    logic [3:0] release_copy;
+
+    assign clamp_on = ~(({4{release_start}} & select) | (release_copy & {4{column_keep}}));
+
+    always_ff @(posedge clock or negedge reset_n)
+      if (!reset_n) begin
+        release_start <= 1'b0;
+        release_copy  <= 4'b0000;
+      end else begin
+        release_start <= read_token[SETUP_CYCLES-1] | write_token[WRITE_DRIVE-1];
+        release_copy  <= ~clamp_on;
+      end
+  end
 
   // column_keep resets low, so that it needs no inverted register. The copies
   // that it gates are cleared by reset as well.
@@ -185,7 +208,7 @@ module doolatch_sequencer #(
       column_copy    <= 4'b0000;
     end else begin
       wordline_close <= read_phase[READ_END-2] | write_phase[WRITE_CLOSE-2];
-      column_start   <= read_token[SETUP_CYCLES-1] | write_token[WRITE_DRIVE-1];
+      column_start   <= read_token[SETUP_CYCLES-1] | write_token[SETUP_CYCLES-1];
       column_keep    <= ~(read_phase[READ_END-2] | write_phase[WRITE_END-2]);
       wordline_copy  <= wordline_next;
       sense_copy     <= sense_next;
@@ -212,7 +235,7 @@ module doolatch_sequencer #(
       we      <= write_next;
       wa      <= assist_next;
       csel    <= ~column_off;
-      eq      <= column_off & {4{enter_n & stay_n}};
+      eq      <= clamp_on & {4{enter_n & stay_n}};
       sleep_n <= ~asleep_next;
     end
 

@@ -7,7 +7,7 @@ from pathlib import Path
 PERIOD_NS = 1.0
 EDGE_NS = 0.05
 MAX_STEP_PS = 50
-WRITE_CYCLES = 6
+WRITE_CYCLES = 5
 READ_CYCLES = 4
 RESET_CYCLES = 3
 SETTLE_CYCLES = 4
@@ -164,7 +164,7 @@ def build(bench, operations, energy_window_ns):
     for operation in operations:
         requests.append((cycle, operation))
         if operation[0] == "write":
-            cycle += WRITE_CYCLES
+            cycle += WRITE_CYCLES + (bench == "energy")
         elif operation[0] == "sleep":
             cycle += SLEEP_CYCLES + WAKE_CYCLES
         elif bench == "energy" and operation[0] == "read":
@@ -190,9 +190,12 @@ def build(bench, operations, energy_window_ns):
 
     schedule = {"period_ns": PERIOD_NS, "total_ns": total_ns, "sample_after_ns": sample_after_ns,
                 "reads": [], "writes": []}
+    schedule["write_cycles"] = WRITE_CYCLES
     if bench == "energy":
         schedule["window_ns"] = energy_window_ns
-        schedule["write_cycles"] = WRITE_CYCLES
+        # A write closes its column on the edge that takes the next request. The energy deck
+        # leaves that edge idle, so that the close counts in the write's window and not in a read's.
+        schedule["write_cycles"] = WRITE_CYCLES + 1
     if bench == "readpath":
         schedule["preset_word"] = READPATH_PRESET
     word_ids = set()

@@ -157,6 +157,22 @@ def test_read_swing_picks_worst_node_in_either_order():
         assert where[1] == 14.0
 
 
+def test_read_swing_leaves_out_the_capture_cycle():
+    # a write's decaying lift in the capture cycle of the read at 14 ns, and the read's own swing
+    waves, schedule = synthetic_bench(2.5, [0b1010, 0b0101])
+    time = waves["time"]
+    lift = 0.9 * np.exp(-((time - 14.4 * NS) / (0.15 * NS)) ** 2)
+    own = 0.3 * np.exp(-((time - 15.5 * NS) / (0.3 * NS)) ** 2)
+    waves["v(x.bl0)"] = lift + own
+    value, where = read_swing(waves, schedule, VDD, ["v(x.bl0)"])
+    assert value == pytest.approx(0.3, rel=1e-2)
+    assert where[1] == 14.0
+    # the same lift a cycle later is inside the read and counts
+    waves["v(x.bl0)"] = 0.9 * np.exp(-((time - 15.4 * NS) / (0.15 * NS)) ** 2)
+    value, _ = read_swing(waves, schedule, VDD, ["v(x.bl0)"])
+    assert value == pytest.approx(0.9, rel=1e-3)
+
+
 def test_block_energies_of_known_currents():
     time = np.linspace(0, 10 * NS, 1001)
     pulse = np.where((time > 2 * NS) & (time < 3 * NS), 1e-3, 0.0)
@@ -203,6 +219,7 @@ def test_macro_energies_of_known_current():
     waves, schedule = synthetic_bench(2.5, [0b1010, 0b0101])
     time = waves["time"]
     schedule["read_cycles"] = 2
+    schedule["write_cycles"] = 5
     schedule["sleeps"] = [{"time_ns": 2.0, "wake_ns": 3.0}]
     first, second = (read["time_ns"] for read in schedule["reads"] if read["counted"])
     current = np.where((time > (first + 0.6) * NS) & (time < (first + 1.1) * NS), 2e-3, 0.0)
@@ -212,6 +229,17 @@ def test_macro_energies_of_known_current():
     assert reads_energy[0] == pytest.approx(VDD * 1e-12, rel=2e-2)
     assert reads_energy[1] == pytest.approx(VDD * 1e-12, rel=2e-2)
     assert len(sleeps) == 1
+    # a write that closes on the first read's capture edge takes that read out
+    schedule["writes"] = [{"time_ns": first - 5.0, "address": 0, "word": 0}]
+    reads_energy, _ = access_energies(waves, schedule, VDD)
+    assert len(reads_energy) == 1
+    assert reads_energy[0] == pytest.approx(VDD * 1e-12, rel=2e-2)
+    schedule["writes"] = [{"time_ns": first - 6.0, "address": 0, "word": 0}]
+    assert len(access_energies(waves, schedule, VDD)[0]) == 2
+    del schedule["write_cycles"]
+    with pytest.raises(KeyError):
+        access_energies(waves, schedule, VDD)
+    schedule["write_cycles"] = 5
     del waves["i(vvdda)"]
     with pytest.raises(WaveError):
         access_energies(waves, schedule, VDD)

@@ -21,7 +21,7 @@ LAST_EDGE = 20
 
 # edges at which each output changes, with its new value
 CHANGES = {
-    "busy": [(3, 0), (4, 1), (7, 0), (8, 1), (13, 0), (14, 1), (19, 0), (20, 1)],
+    "busy": [(3, 0), (4, 1), (7, 0), (8, 1), (12, 0), (14, 1), (19, 0), (20, 1)],
     "row": [(4, 0xB), (8, 0x4), (20, 0x0)],
     "data": [(4, 0x6), (8, 0x9), (20, 0x2)],
     "wlen": [(5, 1), (7, 0), (9, 1), (12, 0)],
@@ -99,10 +99,33 @@ def test_scoreboard_counts_a_late_sense_edge():
 
 def test_scoreboard_counts_early_busy():
     trace = predicted()
-    trace[12] = dict(trace[12], busy=0)
+    trace[11] = dict(trace[11], busy=0)
     score = replay(trace)
-    # BUSY low with WE and CSEL still up
+    # BUSY low with the wordline still up, and WE and CSEL up in a second cycle with BUSY low
     assert score.mismatches == {"busy": 1}
+    assert score.failures == 3
+
+
+def test_write_closes_its_column_in_the_first_idle_cycle():
+    trace = predicted()
+    assert (trace[12]["busy"], trace[12]["we"], trace[12]["csel"], trace[12]["eq"]) == (0, 1, 0b0100, 0b1011)
+    assert (trace[13]["we"], trace[13]["csel"], trace[13]["eq"]) == (0, 0, 0b1111)
+
+
+def test_scoreboard_counts_a_write_enable_left_open():
+    # WE still up in the second idle cycle after the write
+    trace = predicted()
+    trace[13] = dict(trace[13], we=1, csel=0b0100, eq=0b1011)
+    score = replay(trace)
+    assert score.mismatches == {"we": 1, "csel": 1, "eq": 1}
+    assert score.failures == 4
+
+
+def test_scoreboard_counts_a_released_column_not_selected():
+    trace = predicted()
+    trace[10] = dict(trace[10], eq=0b0011)
+    score = replay(trace)
+    assert score.mismatches == {"eq": 1}
     assert score.failures == 2
 
 

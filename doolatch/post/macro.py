@@ -19,10 +19,16 @@ def window_energies(waves, vdd, starts, length, current="i(vvdda)"):
 
 
 def access_energies(waves, schedule, vdd):
-    """Energy of every counted read over its own cycles, and of each sleep from its edge to the end of the wake."""
+    """Energy of every counted read over its own cycles, and of each sleep from its edge to the end of the wake.
+
+    A read captured on the edge that closes a write also carries that close, so it is left out.
+    """
     time, clock = column(waves, "time"), column(waves, "v(clk)")
     period = schedule["period_ns"] * NS
-    edges = [clock_edge(time, clock, read["time_ns"] * NS, vdd) for read in schedule["reads"] if read["counted"]]
+    closes = {round(write["time_ns"] + schedule["write_cycles"] * schedule["period_ns"], 6)
+              for write in schedule["writes"]}
+    edges = [clock_edge(time, clock, read["time_ns"] * NS, vdd) for read in schedule["reads"]
+             if read["counted"] and round(read["time_ns"], 6) not in closes]
     reads_energy = window_energies(waves, vdd, edges, schedule.get("read_cycles", 4) * period)
     sleeps = []
     for sleep in schedule.get("sleeps", []):

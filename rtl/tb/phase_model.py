@@ -6,19 +6,29 @@ OUTPUTS = ("busy", "row", "wlen", "eq", "csel", "we", "wa", "sae", "sleep_n", "d
 
 @dataclass(frozen=True)
 class Access:
-    """Windows of one access as (first edge, edge that ends it), counted from the capture edge."""
+    """Windows of one access as (first edge, edge that ends it), counted from the capture edge.
+
+    cycles is the edge that takes the next request. A write takes it on the edge that closes
+    its column, so its write enable and column select stay up for one idle cycle. release is
+    the window in which the selected column's clamp (EQ) is off, within the select window.
+    """
 
     cycles: int
     wlen: tuple
     column: tuple
+    release: tuple = None
     sae: tuple = (0, 0)
     we: tuple = (0, 0)
     wa: tuple = (0, 0)
 
+    @property
+    def unclamped(self):
+        return self.release or self.column
+
 
 # the datasheet's phase table at the default phase lengths
 READ = Access(cycles=4, wlen=(1, 3), column=(1, 3), sae=(2, 3))
-WRITE = Access(cycles=6, wlen=(1, 4), column=(1, 5), we=(1, 5), wa=(1, 3))
+WRITE = Access(cycles=5, wlen=(1, 4), column=(1, 5), we=(1, 5), wa=(1, 3))
 WAKE_CYCLES = 2
 
 # RST_N passes two flip-flops, and the edge after them only moves the idle state, so
@@ -44,6 +54,7 @@ class SequencerModel:
         self.state = "reset"
         self.edges = 0
         self.access = None
+        self.closing = False
         self.row = 0
         self.select = 0
         self.data = 0
@@ -58,6 +69,7 @@ class SequencerModel:
             return
 
         self.edges += 1
+        self.closing = False
         if self.state == "reset":
             if self.edges == RELEASE_EDGES:
                 self.state = "idle"
@@ -74,6 +86,7 @@ class SequencerModel:
         elif self.state == "access":
             if self.edges == self.access.cycles - 1:
                 self.state = "idle"
+                self.closing = True
         elif self.state == "asleep":
             if not sleep:
                 self.state = "waking"
@@ -89,7 +102,7 @@ class SequencerModel:
     def outputs(self):
         values = dict(busy=int(self.state != "idle"), row=self.row, wlen=0, eq=0b1111, csel=0,
                       we=0, wa=0, sae=0, sleep_n=1, data=self.data)
-        if self.state == "access":
+        if self.state == "access" or self.closing:
             access, edge = self.access, self.edges
             values["wlen"] = int(within(access.wlen, edge))
             values["sae"] = int(within(access.sae, edge))
@@ -97,7 +110,8 @@ class SequencerModel:
             values["wa"] = int(within(access.wa, edge))
             if within(access.column, edge):
                 values["csel"] = 1 << self.select
-                values["eq"] = 0b1111 & ~values["csel"]
+            if within(access.unclamped, edge):
+                values["eq"] = 0b1111 & ~(1 << self.select)
         elif self.state == "asleep":
             values["eq"] = 0
             values["sleep_n"] = 0

@@ -83,11 +83,15 @@ class Scoreboard:
         if None in got.values():
             return
         window_open = any(got[name] for name in WINDOWS) or got["csel"] or got["eq"] != 0b1111
+        # a write takes the next request on the edge that closes its column, so WE and the
+        # column stay open, and nothing else, in the one idle cycle after BUSY falls
+        closing = (got["we"] and got["csel"] and not (got["wlen"] or got["wa"] or got["sae"])
+                   and self.busy_before == 1)
         if got["sleep_n"]:
-            if window_open and not got["busy"]:
+            if window_open and not got["busy"] and not closing:
                 self.fail("a window is open with BUSY low")
-            if got["eq"] != 0b1111 & ~got["csel"]:
-                self.fail("EQ is not the complement of CSEL while awake")
+            if got["eq"] | got["csel"] != 0b1111:
+                self.fail("a column is released that is not selected")
             if got["wlen"] and not got["csel"]:
                 self.fail("WLEN high with no column selected")
         elif got["eq"] or got["csel"] or not got["busy"] or any(got[name] for name in WINDOWS):

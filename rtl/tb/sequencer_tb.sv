@@ -62,7 +62,9 @@ module sequencer_tb #(
   // reference model of the phase table
   // phase counts edges since the capture edge; IDLE is the awake idle state,
   // FRESH the idle state before the first edge after reset release, ASLEEP
-  // sleep, and WAKING the wake-up cycles, which wake counts
+  // sleep, and WAKING the wake-up cycles, which wake counts. A write turns
+  // idle one edge before its last, and closing marks that idle cycle, in
+  // which its write enable and column select are still up.
   localparam int IDLE = -1;
   localparam int FRESH = -2;
   localparam int ASLEEP = -3;
@@ -70,6 +72,7 @@ module sequencer_tb #(
 
   int         phase = FRESH;
   int         wake = 0;
+  logic       closing = 1'b0;
   logic       op_write = 1'b0;
   logic [5:0] address = '0;
   logic [3:0] word = '0;
@@ -84,10 +87,12 @@ module sequencer_tb #(
     if (!dut.reset_n) begin
       phase    <= FRESH;
       wake     <= 0;
+      closing  <= 1'b0;
       op_write <= 1'b0;
       address  <= '0;
       word     <= '0;
-    end else
+    end else begin
+      closing <= op_write && phase == WRITE_END - 2;
       case (phase)
         FRESH: phase <= IDLE;
         IDLE:
@@ -115,35 +120,43 @@ module sequencer_tb #(
         end
         default: begin
           if (cen) ignored++;
-          if (phase == (op_write ? WRITE_END - 1 : READ_END - 1)) phase <= IDLE;
+          if (phase == (op_write ? WRITE_END - 2 : READ_END - 1)) phase <= IDLE;
           else phase <= phase + 1;
         end
       endcase
+    end
 
   localparam int WIDTH = 22;
 
   function automatic logic [WIDTH-1:0] expected();
-    logic       w_wlen, w_sae, w_we, w_wa, open;
+    logic       w_wlen, w_sae, w_we, w_wa, open, released;
     logic [3:0] w_csel, w_eq;
-    w_wlen = 1'b0;
-    w_sae  = 1'b0;
-    w_we   = 1'b0;
-    w_wa   = 1'b0;
-    open   = 1'b0;
+    w_wlen   = 1'b0;
+    w_sae    = 1'b0;
+    w_we     = 1'b0;
+    w_wa     = 1'b0;
+    open     = 1'b0;
+    released = 1'b0;
     if (phase >= 0) begin
       if (op_write) begin
-        w_wlen = phase >= SETUP && phase < WRITE_CLOSE;
-        w_we   = phase >= WRITE_DRIVE && phase < WRITE_END;
-        w_wa   = phase >= WRITE_DRIVE && phase < WRITE_ASSIST;
-        open   = phase >= WRITE_DRIVE && phase < WRITE_END;
+        w_wlen   = phase >= SETUP && phase < WRITE_CLOSE;
+        w_we     = phase >= WRITE_DRIVE && phase < WRITE_END;
+        w_wa     = phase >= SETUP && phase < WRITE_ASSIST;
+        open     = phase >= SETUP && phase < WRITE_END;
+        released = phase >= WRITE_DRIVE && phase < WRITE_END;
       end else begin
-        w_wlen = phase >= SETUP && phase < READ_END;
-        w_sae  = phase >= READ_SENSE && phase < READ_END;
-        open   = phase >= SETUP && phase < READ_END;
+        w_wlen   = phase >= SETUP && phase < READ_END;
+        w_sae    = phase >= READ_SENSE && phase < READ_END;
+        open     = phase >= SETUP && phase < READ_END;
+        released = open;
       end
+    end else if (closing) begin
+      w_we     = 1'b1;
+      open     = 1'b1;
+      released = 1'b1;
     end
     w_csel = open ? 4'b0001 << address[1:0] : 4'b0000;
-    w_eq   = phase == ASLEEP ? 4'b0000 : ~w_csel;
+    w_eq   = phase == ASLEEP ? 4'b0000 : released ? ~w_csel : 4'b1111;
     return {phase != IDLE, address[5:2], w_wlen, w_eq, w_csel, w_we, w_wa, w_sae, phase != ASLEEP, word};
   endfunction
 
@@ -355,7 +368,7 @@ module sequencer_tb #(
     drive(1'b0, 1'b0, 1'b0, 6'h00, 4'h0);
     drive(1'b0, 1'b0, 1'b1, 6'h00, 4'h0);
     edge_of_sleep_n(1'b0, sleep_edge);
-    expect_edge("sleep after SLEEP during a write", sleep_edge, capture_edge + WRITE_END + 1);
+    expect_edge("sleep after SLEEP during a write", sleep_edge, capture_edge + WRITE_END);
 
     // clock stopped low in sleep, SLEEP dropped and CEN raised while stopped
     stop_clock(1'b0, 40.0);

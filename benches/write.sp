@@ -1,4 +1,4 @@
-Doolatch write testbench: four columns of 16 cells, row decoder, one data path slice and the sleep footer, eight writes then four reads
+Doolatch write testbench: every cell that the accesses can disturb in four columns of 16, row decoder, one data path slice and the sleep footer, eight writes then four reads
 
 .include build/kit_stdcells.spice
 .include cells/doolatch_bitcell.spice
@@ -69,71 +69,7 @@ CVDDC2 VDDC2 0 30f
 CVDDC3 VDDC3 0 30f
 CVSSC VSSC 0 195f
 
-* cells: XR<row>C<column>
-XR0C0 WL0 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR0C1 WL0 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR0C2 WL0 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR0C3 WL0 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR1C0 WL1 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR1C1 WL1 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR1C2 WL1 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR1C3 WL1 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR2C0 WL2 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR2C1 WL2 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR2C2 WL2 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR2C3 WL2 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR3C0 WL3 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR3C1 WL3 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR3C2 WL3 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR3C3 WL3 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR4C0 WL4 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR4C1 WL4 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR4C2 WL4 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR4C3 WL4 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR5C0 WL5 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR5C1 WL5 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR5C2 WL5 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR5C3 WL5 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR6C0 WL6 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR6C1 WL6 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR6C2 WL6 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR6C3 WL6 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR7C0 WL7 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR7C1 WL7 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR7C2 WL7 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR7C3 WL7 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR8C0 WL8 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR8C1 WL8 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR8C2 WL8 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR8C3 WL8 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR9C0 WL9 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR9C1 WL9 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR9C2 WL9 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR9C3 WL9 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR10C0 WL10 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR10C1 WL10 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR10C2 WL10 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR10C3 WL10 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR11C0 WL11 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR11C1 WL11 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR11C2 WL11 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR11C3 WL11 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR12C0 WL12 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR12C1 WL12 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR12C2 WL12 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR12C3 WL12 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR13C0 WL13 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR13C1 WL13 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR13C2 WL13 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR13C3 WL13 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR14C0 WL14 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR14C1 WL14 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR14C2 WL14 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR14C3 WL14 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
-XR15C0 WL15 BL0 BLB0 VDDC0 VSSC 0 doolatch_bitcell
-XR15C1 WL15 BL1 BLB1 VDDC1 VSSC 0 doolatch_bitcell
-XR15C2 WL15 BL2 BLB2 VDDC2 VSSC 0 doolatch_bitcell
-XR15C3 WL15 BL3 BLB3 VDDC3 VSSC 0 doolatch_bitcell
+* cells, and loads that stand in for the cells no access can disturb: in the stimulus file
 
 XDP BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 VDDC0 VDDC1 VDDC2 VDDC3 EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3
 + WA SAE WE SLEEP_N D Q VDDA 0 doolatch_datapath
@@ -150,25 +86,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(VDDA) v(WL0) v(WL15) v(Q) v(WA) v(xdp.dl) v(xdp.dlb) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL3) v(BLB3)
-+ v(VDDC0) v(VDDC1) v(VDDC2) v(VDDC3) v(VSSC) v(xr0c0.qb) v(xr0c1.qb) v(xr15c0.qb) v(xr15c3.qb)
-+ v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr1c0.q) v(xr1c1.q) v(xr1c2.q) v(xr1c3.q) v(xr2c0.q)
-+ v(xr2c1.q) v(xr2c2.q) v(xr2c3.q) v(xr3c0.q) v(xr3c1.q) v(xr3c2.q) v(xr3c3.q) v(xr4c0.q) v(xr4c1.q)
-+ v(xr4c2.q) v(xr4c3.q) v(xr5c0.q) v(xr5c1.q) v(xr5c2.q) v(xr5c3.q) v(xr6c0.q) v(xr6c1.q) v(xr6c2.q)
-+ v(xr6c3.q) v(xr7c0.q) v(xr7c1.q) v(xr7c2.q) v(xr7c3.q) v(xr8c0.q) v(xr8c1.q) v(xr8c2.q) v(xr8c3.q)
-+ v(xr9c0.q) v(xr9c1.q) v(xr9c2.q) v(xr9c3.q) v(xr10c0.q) v(xr10c1.q) v(xr10c2.q) v(xr10c3.q)
-+ v(xr11c0.q) v(xr11c1.q) v(xr11c2.q) v(xr11c3.q) v(xr12c0.q) v(xr12c1.q) v(xr12c2.q) v(xr12c3.q)
-+ v(xr13c0.q) v(xr13c1.q) v(xr13c2.q) v(xr13c3.q) v(xr14c0.q) v(xr14c1.q) v(xr14c2.q) v(xr14c3.q)
++ v(VDDC0) v(VDDC1) v(VDDC2) v(VDDC3) v(VSSC) v(xr0c0.qb) v(xr0c1.qb) v(xr15c0.qb) v(xr15c3.qb) v(xr0c0.q)
++ v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr1c0.q) v(xr1c1.q) v(xr1c3.q) v(xr2c0.q) v(xr2c1.q) v(xr2c3.q)
++ v(xr3c0.q) v(xr3c1.q) v(xr3c3.q) v(xr4c0.q) v(xr4c1.q) v(xr4c3.q) v(xr5c0.q) v(xr5c1.q) v(xr5c3.q)
++ v(xr6c0.q) v(xr6c1.q) v(xr6c3.q) v(xr7c0.q) v(xr7c1.q) v(xr7c3.q) v(xr8c0.q) v(xr8c1.q) v(xr8c3.q)
++ v(xr9c0.q) v(xr9c1.q) v(xr9c3.q) v(xr10c0.q) v(xr10c1.q) v(xr10c3.q) v(xr11c0.q) v(xr11c1.q) v(xr11c3.q)
++ v(xr12c0.q) v(xr12c1.q) v(xr12c3.q) v(xr13c0.q) v(xr13c1.q) v(xr13c3.q) v(xr14c0.q) v(xr14c1.q) v(xr14c3.q)
 + v(xr15c0.q) v(xr15c1.q) v(xr15c2.q) v(xr15c3.q)
-tran 100p 67n
-wrdata write.txt v(VDDA) v(WL0) v(WL15) v(Q) v(WA) v(xdp.dl) v(xdp.dlb) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL3) v(BLB3)
-+ v(VDDC0) v(VDDC1) v(VDDC2) v(VDDC3) v(VSSC) v(xr0c0.qb) v(xr0c1.qb) v(xr15c0.qb) v(xr15c3.qb)
-+ v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr1c0.q) v(xr1c1.q) v(xr1c2.q) v(xr1c3.q) v(xr2c0.q)
-+ v(xr2c1.q) v(xr2c2.q) v(xr2c3.q) v(xr3c0.q) v(xr3c1.q) v(xr3c2.q) v(xr3c3.q) v(xr4c0.q) v(xr4c1.q)
-+ v(xr4c2.q) v(xr4c3.q) v(xr5c0.q) v(xr5c1.q) v(xr5c2.q) v(xr5c3.q) v(xr6c0.q) v(xr6c1.q) v(xr6c2.q)
-+ v(xr6c3.q) v(xr7c0.q) v(xr7c1.q) v(xr7c2.q) v(xr7c3.q) v(xr8c0.q) v(xr8c1.q) v(xr8c2.q) v(xr8c3.q)
-+ v(xr9c0.q) v(xr9c1.q) v(xr9c2.q) v(xr9c3.q) v(xr10c0.q) v(xr10c1.q) v(xr10c2.q) v(xr10c3.q)
-+ v(xr11c0.q) v(xr11c1.q) v(xr11c2.q) v(xr11c3.q) v(xr12c0.q) v(xr12c1.q) v(xr12c2.q) v(xr12c3.q)
-+ v(xr13c0.q) v(xr13c1.q) v(xr13c2.q) v(xr13c3.q) v(xr14c0.q) v(xr14c1.q) v(xr14c2.q) v(xr14c3.q)
-+ v(xr15c0.q) v(xr15c1.q) v(xr15c2.q) v(xr15c3.q)
+tran 100p 59n
+wrdata write.txt v(VDDA) v(WL0) v(WL15) v(Q) v(WA) v(xdp.dl) v(xdp.dlb) v(BL0) v(BLB0) v(BL1) v(BLB1) v(BL3)
++ v(BLB3) v(VDDC0) v(VDDC1) v(VDDC2) v(VDDC3) v(VSSC) v(xr0c0.qb) v(xr0c1.qb) v(xr15c0.qb) v(xr15c3.qb)
++ v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr1c0.q) v(xr1c1.q) v(xr1c3.q) v(xr2c0.q) v(xr2c1.q)
++ v(xr2c3.q) v(xr3c0.q) v(xr3c1.q) v(xr3c3.q) v(xr4c0.q) v(xr4c1.q) v(xr4c3.q) v(xr5c0.q) v(xr5c1.q)
++ v(xr5c3.q) v(xr6c0.q) v(xr6c1.q) v(xr6c3.q) v(xr7c0.q) v(xr7c1.q) v(xr7c3.q) v(xr8c0.q) v(xr8c1.q)
++ v(xr8c3.q) v(xr9c0.q) v(xr9c1.q) v(xr9c3.q) v(xr10c0.q) v(xr10c1.q) v(xr10c3.q) v(xr11c0.q) v(xr11c1.q)
++ v(xr11c3.q) v(xr12c0.q) v(xr12c1.q) v(xr12c3.q) v(xr13c0.q) v(xr13c1.q) v(xr13c3.q) v(xr14c0.q) v(xr14c1.q)
++ v(xr14c3.q) v(xr15c0.q) v(xr15c1.q) v(xr15c2.q) v(xr15c3.q)
 .endc
 .end

@@ -15,24 +15,20 @@ XEN0b clamp0 eqb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u
 XEP0b clamp0 eqb0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XEN0b
 XCL0 BL0 clamp0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ clamp: cell current of an unselected column under 40 mV
 XCLB0 BLB0 clamp0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as XCL0
-XSN0a cselb0 CSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives the pmos pass gates and XSN0b
+XSN0a cselb0 CSEL0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives XSN0b and XSP0b
 XSP0a cselb0 CSEL0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XSN0a
 XSN0b pass0 cselb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives 3 um of nmos pass gate and the assist nand
 XSP0b pass0 cselb0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XSN0b
 XPG0 BL0 pass0 DL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ read path: under 1 kohm against the 7 kohm sense input
-XPGB0 BLB0 pass0 DLB VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XPG0
-XPP0 BL0 cselb0 DL VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ write path: passes the lift that the nmos stops near 0.5 V at sf_cold
-XPPB0 BLB0 cselb0 DLB VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XPP0
+XPGB0 BLB0 pass0 DLB VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as XPG0; the write's lift stays under 0.5 V, so no pmos beside it
 XAN0a assistb0 wal an0 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ nand of WA and the column select, series pair twice the single
 XAN0b an0 pass0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XAN0a
 XAP0a assistb0 wal VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XAN0a
 XAP0b assistb0 pass0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as XAN0a
-XAN0c assist0 assistb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ turns the header off within 50 ps
+XAN0c assist0 assistb0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives 8 um of header and switch gate; assist0 follows wal by 0.19 ns at ss_cold
 XAP0c assist0 assistb0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as XAN0c
-XH0 VDDC0 assist0 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ header: back within 8 mV of VDDA one cycle after WA falls at every corner (write testbench); its drop under read current is not measured
-XAS0 VDDC0 assistb0 share0 VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ share switch: connects the discharged capacitor to the column supply during the assist
-XAR0 share0 assistb0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resets the capacitor to ground outside the assist
-XAC0 VSS share0 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ share capacitor against about 60 fF of column supply: VDDC falls by 0.30 to 0.43 V over the corners (write testbench)
+XH0 VDDC0 assist0 VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ header: 6 um keeps VDDC within 12 mV of VDDA at the wordline fall against the written cell's current into its lifted bitline (3 um left 23 mV at fs_hot); its drop under read current is not measured
+XAS0 VDDC0 assist0 share VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ share switch, gate at VDDA: conducts down to the collapse level, where a pmos stops near |Vtp|
 
 * column 1
 XEN1a eqb1 EQ1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
@@ -47,18 +43,14 @@ XSN1b pass1 cselb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 XSP1b pass1 cselb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
 XPG1 BL1 pass1 DL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XPGB1 BLB1 pass1 DLB VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPP1 BL1 cselb1 DL VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPPB1 BLB1 cselb1 DLB VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XAN1a assistb1 wal an1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN1b an1 pass1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP1a assistb1 wal VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP1b assistb1 pass1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN1c assist1 assistb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP1c assist1 assistb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XH1 VDDC1 assist1 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
-XAS1 VDDC1 assistb1 share1 VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XAR1 share1 assistb1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
-XAC1 VSS share1 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
+XH1 VDDC1 assist1 VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as column 0
+XAS1 VDDC1 assist1 share VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as column 0
 
 * column 2
 XEN2a eqb2 EQ2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
@@ -73,18 +65,14 @@ XSN2b pass2 cselb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 XSP2b pass2 cselb2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
 XPG2 BL2 pass2 DL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XPGB2 BLB2 pass2 DLB VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPP2 BL2 cselb2 DL VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPPB2 BLB2 cselb2 DLB VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XAN2a assistb2 wal an2 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN2b an2 pass2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP2a assistb2 wal VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP2b assistb2 pass2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN2c assist2 assistb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP2c assist2 assistb2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XH2 VDDC2 assist2 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
-XAS2 VDDC2 assistb2 share2 VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XAR2 share2 assistb2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
-XAC2 VSS share2 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
+XH2 VDDC2 assist2 VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as column 0
+XAS2 VDDC2 assist2 share VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as column 0
 
 * column 3
 XEN3a eqb3 EQ3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
@@ -99,16 +87,15 @@ XSN3b pass3 cselb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68
 XSP3b pass3 cselb3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
 XPG3 BL3 pass3 DL VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XPGB3 BLB3 pass3 DLB VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPP3 BL3 cselb3 DL VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
-XPPB3 BLB3 cselb3 DLB VDD sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as column 0
 XAN3a assistb3 wal an3 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN3b an3 pass3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP3a assistb3 wal VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP3b assistb3 pass3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAN3c assist3 assistb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as column 0
 XAP3c assist3 assistb3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XH3 VDDC3 assist3 VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
-XAS3 VDDC3 assistb3 share3 VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as column 0
-XAR3 share3 assistb3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as column 0
-XAC3 VSS share3 VSS VSS sg13_lv_nmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as column 0
+XH3 VDDC3 assist3 VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as column 0
+XAS3 VDDC3 assist3 share VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as column 0
+* share capacitor, one a slice: one column of a slice is written at a time
+XAR share wab VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets the capacitor to ground while WA is low
+XAC share VSS cap_cmim w=14u l=14u $ mim, keeps its value at low bias: 296 fF against about 104 fF of column supply takes VDDC to 0.17 to 0.37 V over the corners, set at ff_hot
 .ends doolatch_colmux

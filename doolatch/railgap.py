@@ -1,6 +1,6 @@
 import numpy as np
 
-from doolatch.measure import MeasureError, crossings, value_at
+from doolatch.measure import MeasureError, crossings, peak, value_at
 
 
 def wordline_fall(time, wordline, supply, start, stop):
@@ -51,13 +51,47 @@ def logic_level(value, supply, band=0.2):
 
 
 def flip_time(time, high_node, low_node, start, stop):
-    """Time at which a written cell's new high node first rises through its new low node within [start, stop]."""
+    """Time at which a written cell's new high node last rises through its new low node within [start, stop].
+
+    The last crossing is taken, because both nodes sit close together while the column is clamped
+    and may cross back and forth there before the cell resolves.
+    """
     time = np.asarray(time, dtype=float)
     rising = crossings(time, np.asarray(high_node, dtype=float) - np.asarray(low_node, dtype=float), 0.0, "rise")
     inside = rising[(rising >= start) & (rising <= stop)]
     if inside.size == 0:
         raise MeasureError(f"the cell did not flip between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return float(inside[0])
+    return float(inside[-1])
+
+
+def node_split(time, one_node, other_node, when):
+    """Distance between the two nodes of a cell at a given time, in volts."""
+    return abs(value_at(time, one_node, when) - value_at(time, other_node, when))
+
+
+def lowest(time, signal, start, stop):
+    """Lowest level of a signal within [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if stop <= start:
+        raise MeasureError("window ends before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside], [value_at(time, signal, stop)]))
+    return float(values.min())
+
+
+def peak_swing(time, lines, start, stop):
+    """Name and peak level above ground of the highest of several lines within [start, stop].
+
+    lines maps a name to its waveform; an empty mapping raises.
+    """
+    if not lines:
+        raise MeasureError("no line to take the peak of")
+    swings = {name: peak(time, signal, start, stop) for name, signal in lines.items()}
+    name = max(swings, key=lambda key: swings[key])
+    return name, swings[name]
 
 
 def supply_shortfall(time, node, supply, when):

@@ -15,6 +15,12 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+MIM = (36, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
@@ -239,61 +245,80 @@ def rails(row):
 
 
 def write_driver(y):
-    row = Row(y, 1.0, 1.5, below=0.95, above=0.95)
-    x = 0.4
-    n = row.nmos(x, 1.0, nf=4, bare=(1, 3))
-    p = row.pmos(x, 1.5, nf=4, bare=(1, 3))
-    for k in (1, 2):
-        rect(POLY, n.gates[k] - 0.065, n.top, n.gates[k] + 0.065, p.y)
-    middle = row.nt + 0.55
-    dinv_pad = n.gate_contact(1, middle, -0.2)
-    dbuf_pad = n.gate_contact(2, middle, 0.2)
-    wel_pads = (n.gate_contact(0, row.nb - 0.35, -0.2), n.gate_contact(3, row.nb - 0.35, 0.2))
-    web_pads = (p.gate_contact(0, row.pt + 0.35, -0.2), p.gate_contact(3, row.pt + 0.35, 0.2))
-    n.strip_to(2, row.vss)
-    p.strip_to(2, row.vdd)
-    vwire(METAL1, n.strips[0], n.middle, p.middle)
-    vwire(METAL1, n.strips[4], n.middle, p.middle)
-
-    # input buffers
-    we_pad, web = row.inverter(2.95, 0.3, 0.5)
-    wel_in, wel = row.inverter(3.97, 0.3, 0.5)
-    hwire(METAL1, web, wel_in, row.pad)
-    d_pad, dinv = row.inverter(4.99, 0.3, 0.5)
-    dbuf_in, dbuf = row.inverter(6.01, 0.3, 0.5)
+    # buffers, set stacks beside the flip-flop outputs that they pull down, then the two current branches
+    row = Row(y, 0.6, 1.0, below=1.85, above=0.95)
+    low, high = row.nb - 0.35, row.pt + 0.35
+    lane_zero, lane_one = row.nb - 0.8, row.nb - 1.25
+    we_pad, web = row.inverter(0.4, 0.3, 0.5)
+    d_pad, dinv = row.inverter(1.42, 0.3, 0.5)
+    dbuf_in, dbuf = row.inverter(2.44, 0.3, 0.5)
     hwire(METAL1, dinv, dbuf_in, row.pad)
 
-    # web to the pmos switches above the row
-    high = row.pt + 0.35
-    via(web, p.middle, 1, 2, "vv")
-    vwire(METAL2, web, p.middle, high)
-    hwire(METAL2, web_pads[0], web, high)
-    for pad in web_pads:
-        via(pad, high, 1, 2, "nh")
+    # set stacks: VSS, dinv, web, one on the left; zero, web, dbuf, VSS on the right
+    set_one = row.nmos(3.5, 0.6, nf=2, bare=(1,))
+    set_one.strip_to(0, row.vss)
+    dinv_gate = set_one.gate_contact(0, row.pad)
+    web_gates = [set_one.gate_contact(1, low)]
+    flip_one_in, one = row.inverter(5.05, 0.3, 0.3, mirror=True)
+    flip_zero_in, zero = row.inverter(6.1, 0.3, 0.3)
+    set_zero = row.nmos(7.15, 0.6, nf=2, bare=(1,))
+    set_zero.strip_to(2, row.vss)
+    web_gates.append(set_zero.gate_contact(0, low))
+    dbuf_gate = set_zero.gate_contact(1, row.jog)
+    link = row.nb + 0.25
+    hwire(METAL1, set_one.strips[2], one, link)
+    hwire(METAL1, zero, set_zero.strips[0], link)
 
-    # wel to the nmos switches below the row
-    low = row.nb - 0.35
-    via(wel, n.middle, 1, 2, "vv")
-    vwire(METAL2, wel, n.middle, low)
-    hwire(METAL2, wel_pads[0], wel, low)
-    for pad in wel_pads:
-        via(pad, low, 1, 2, "nh")
+    # flip-flop cross connections
+    hwire(METAL1, one, flip_zero_in, row.jog)
+    vwire(METAL1, flip_zero_in, row.jog, row.pad)
+    via(zero, row.pad, 1, 2, "vh")
+    via(flip_one_in, row.pad, 1, 2, "nh")
+    hwire(METAL2, flip_one_in, zero, row.pad)
 
-    # data to the current sources
-    hwire(METAL2, dbuf_pad, dbuf, middle)
-    via(dbuf_pad, middle, 1, 2, "nh")
-    via(dbuf, middle, 1, 2, "vh")
-    via(dinv_pad, middle, 1, 2, "nv")
-    vwire(METAL2, dinv_pad, middle, p.middle)
-    via(dinv_pad, p.middle, 2, 3, "vh")
-    hwire(METAL3, dinv_pad, dinv, p.middle)
-    via(dinv, p.middle, 1, 3, "nbh")
+    # data into the set stacks
+    via(dinv, row.pad, 1, 3, "nbh")
+    via(dinv_gate, row.pad, 1, 3, "nbh")
+    hwire(METAL3, dinv, dinv_gate, row.pad)
+    via(dbuf, row.jog, 1, 3, "nbh")
+    via(dbuf_gate, row.jog, 1, 3, "nbh")
+    hwire(METAL3, dbuf, dbuf_gate, row.jog)
+
+    # current branches: pmos switch over the nmos that sets the current, joined at their left strips
+    branches = []
+    for x in (8.75, 10.2):
+        p, n = row.pmos(x, 1.0), row.nmos(x, 0.4, 0.5)
+        p.strip_to(1, row.vdd)
+        vwire(METAL1, n.strips[0], n.middle, p.middle)
+        branches.append((p, n))
+    web_gates += [p.gate_contact(0, high, -0.2) for p, _ in branches]
+    rect(PSD, branches[0][0].right, row.pt - 1.3, branches[1][0].x, row.pt + 0.3)
+
+    # web down to the set stacks and up to the switches
+    via(web, row.nb + 0.15, 1, 2, "hv")
+    vwire(METAL2, web, low, high)
+    hwire(METAL2, web, web_gates[1], low)
+    hwire(METAL2, web, web_gates[-1], high)
+    for pad, level in zip(web_gates, (low, low, high, high)):
+        via(pad, level, 1, 2, "nh")
+
+    # flip-flop outputs to the current branches, each on its own metal3 lane below the row
+    for x, middle, lane, pads, (_, n) in ((one, row.nb + 0.15, lane_one, "hwh", branches[0]),
+                                          (set_zero.strips[0], set_zero.middle, lane_zero, "hbh", branches[1])):
+        via(x, middle, 1, 3, pads)
+        vwire(METAL3, x, lane, middle)
+        gate = n.gate_contact(0, lane)
+        via(gate, lane, 1, 3, "nbh")
+        hwire(METAL3, x, gate, lane)
 
     # data lines
-    via(n.strips[0], row.pad, 1, 3, "vbh")
-    to_trunk("DL", n.strips[0], row.pad)
-    via(n.strips[4], n.middle, 1, 3, "nbh")
-    to_trunk("DLB", n.strips[4], n.middle)
+    dl, dlb = branches[0][1].strips[1], branches[1][1].strips[1]
+    vwire(METAL1, dl, row.nb - 0.1, branches[0][1].middle)
+    via(dl, branches[0][1].middle, 1, 3, "hbh")
+    to_trunk("DL", dl, branches[0][1].middle)
+    vwire(METAL1, dlb, branches[1][1].middle, row.pad)
+    via(dlb, row.pad, 1, 3, "hbh")
+    to_trunk("DLB", dlb, row.pad)
     rails(row)
     ports.update(WE=(METAL1, we_pad, row.pad), D=(METAL1, d_pad, row.pad))
     return row
@@ -495,9 +520,10 @@ def sense_amplifier(y):
 PITCH = 3.8
 COLUMNS = 4
 # metal2 tracks from the left edge of each column
-TRACK = {"pass": 0.505, "bl": 0.96, "cselb": 1.4, "vddc": 1.95, "clamp": 2.4, "blb": 2.85, "assist": 3.35,
-         "assistb": 0.96, "share": 2.46, "wal": 2.95}
+TRACK = {"pass": 0.505, "bl": 0.96, "vddc": 1.95, "clamp": 2.4, "blb": 2.85, "assist": 3.35, "share": 2.46,
+         "wal": 2.9}
 TIE = 3.825
+SHARE = 5.06
 
 
 def periphery_rails(row):
@@ -520,48 +546,42 @@ def track(name, c, y0, y1):
 
 
 def wa_buffer(y):
-    row = Row(y, 0.3, 0.6)
+    row = Row(y, 1.0, 0.6)
     wa_pad, wab = row.inverter(0.4, 0.3, 0.5)
     wab_in, wal = row.inverter(1.42, 0.3, 0.6)
     hwire(METAL1, wab, wab_in, row.pad)
     hwire(METAL1, wal, TRACK["wal"], row.jog)
     via(TRACK["wal"], row.jog, 1, 2, "hv")
+
+    # capacitor reset, right of the first tie, on wab over metal3
+    reset = row.nmos(SHARE - 0.66, 1.0)
+    reset.strip_to(0, row.vss)
+    gate = reset.gate_contact(0, row.pad)
+    via(wab, row.pad, 1, 3, "nbh")
+    via(gate, row.pad, 1, 3, "nbh")
+    hwire(METAL3, wab, gate, row.pad)
+    via(SHARE, reset.middle, 1, 4, "nbbv")
     periphery_rails(row)
     ports.update(WA=(METAL1, wa_pad, row.pad))
-    return row
-
-
-def share_capacitors(y):
-    row = Row(y, 3.0, 0.0, pmos=False)
-    for c in range(COLUMNS):
-        x = c * PITCH
-        cap = row.nmos(x + 0.3, 3.0, 2.0)
-        cap.strip_to(0, row.vss)
-        cap.strip_to(1, row.vss)
-        share = x + TRACK["share"]
-        cap.gate_contact(0, row.pad, share - cap.gates[0])
-        via(share, row.pad, 1, 2, "nv")
-    periphery_rails(row)
-    return row
+    return row, reset.middle
 
 
 def share_switches(y):
-    # share pmos and reset nmos as one inverter whose pmos source is the column supply
-    row = Row(y, 0.3, 1.0)
+    # one nmos a column from its supply to the shared capacitor, gate on assist
+    row = Row(y, 2.0, 0.0, pmos=False)
+    level = row.nb + 0.5
     for c in range(COLUMNS):
         x = c * PITCH
-        n, p = row.nmos(x + 1.8, 0.3), row.pmos(x + 1.8, 1.0)
-        gate = n.gates[0]
-        rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
-        pad = n.gate_contact(0, row.pad, -0.2)
-        n.strip_to(0, row.vss)
-        vwire(METAL1, n.strips[1], n.middle, p.middle)
-        via(p.strips[0], p.middle, 1, 2, "vv")
-        via(n.strips[1], n.middle, 1, 2, "vv")
-        hwire(METAL1, x + TRACK["assistb"], pad, row.pad)
-        via(x + TRACK["assistb"], row.pad, 1, 2, "hv")
+        switch = row.nmos(x + 1.8, 2.0)
+        pad = switch.gate_contact(0, row.pad, 0.2)
+        hwire(METAL1, pad, x + TRACK["assist"], row.pad)
+        via(x + TRACK["assist"], row.pad, 1, 2, "hv")
+        via(switch.strips[0], row.nb + 1.5, 1, 2, "nv")
+        via(switch.strips[1], level, 1, 3, "nth")
+    hwire(METAL3, TRACK["share"], (COLUMNS - 1) * PITCH + TRACK["share"], level)
+    via(SHARE, level, 3, 4, "hv")
     periphery_rails(row)
-    return row
+    return row, level
 
 
 def assist_logic(y):
@@ -605,7 +625,6 @@ def selects(y):
         csel_pad, cselb = row.inverter(x + 1.4, 0.5, 1.0)
         hwire(METAL1, pass_in, cselb, row.jog)
         vwire(METAL1, pass_in, row.jog, row.pad)
-        via(x + TRACK["cselb"], row.jog, 1, 2, "hv")
         via(passed, row.nt - 0.25, 1, 2, "vv")
         ports[f"CSEL{c}"] = (METAL1, csel_pad, row.pad)
     periphery_rails(row)
@@ -613,7 +632,7 @@ def selects(y):
 
 
 def clamps_and_headers(y):
-    row = Row(y, 0.6, 1.5, gap=1.3)
+    row = Row(y, 0.6, 3.0, gap=1.3)
     bar = row.pb - 0.35
     for c in range(COLUMNS):
         x = c * PITCH
@@ -627,7 +646,7 @@ def clamps_and_headers(y):
         hwire(METAL1, pads[0], pads[1], row.pad)
         via(x + TRACK["clamp"], row.pad, 1, 2, "hv")
 
-        header = row.pmos(x + 1.29, 1.5, nf=2)
+        header = row.pmos(x + 1.29, 3.0, nf=2)
         header.strip_to(0, row.vdd)
         header.strip_to(2, row.vdd)
         via(header.strips[1], header.middle, 1, 2, "vv")
@@ -641,68 +660,89 @@ def clamps_and_headers(y):
 
 
 def pass_gates(y):
-    row = Row(y, 1.5, 1.5, gap=1.2, below=0.95, above=0.95)
-    low, high = row.nb - 0.35, row.pt + 0.35
+    row = Row(y, 1.5, 0.0, below=0.95, pmos=False)
+    low = row.nb - 0.35
     dl, dlb = row.nt + 0.35, row.nt + 0.85
     for c in range(COLUMNS):
         x = c * PITCH
-        # the pmos pair sits 0.05 um inside the nmos pair to keep the well enclosure within the slice
-        true_n, true_p = row.nmos(x + 0.3, 1.5), row.pmos(x + 0.35, 1.5)
-        comp_n, comp_p = row.nmos(x + 2.7, 1.5), row.pmos(x + 2.65, 1.5)
-        for n, p in ((true_n, true_p), (comp_n, comp_p)):
-            for k in (0, 1):
-                vwire(METAL1, n.strips[k], n.middle, p.middle)
+        true_n, comp_n = row.nmos(x + 0.3, 1.5), row.nmos(x + 2.7, 1.5)
         via(true_n.strips[1], true_n.middle, 1, 2, "vv")
         via(comp_n.strips[0], comp_n.middle, 1, 2, "vv")
+        vwire(METAL1, true_n.strips[0], true_n.middle, dl)
+        vwire(METAL1, comp_n.strips[1], comp_n.middle, dlb)
         via(true_n.strips[0], dl, 1, 3, "vth")
         via(comp_n.strips[1], dlb, 1, 3, "vth")
 
-        # pass below the nmos pair, cselb above the pmos pair, each joined on metal3
-        for level, (a, b), offset in ((low, (true_n, comp_n), 0.2), (high, (true_p, comp_p), 0.25)):
-            xa, xb = a.gate_contact(0, level, -offset), b.gate_contact(0, level, offset)
-            via(xa, level, 1, 3, "nth")
-            via(xb, level, 1, 3, "nth")
-            hwire(METAL3, xa, xb, level)
-        via(x + TRACK["cselb"], high, 2, 3, "vh")
+        # pass below the pair, joined on metal3
+        xa, xb = true_n.gate_contact(0, low, -0.2), comp_n.gate_contact(0, low, 0.2)
+        via(xa, low, 1, 3, "nth")
+        via(xb, low, 1, 3, "nth")
+        hwire(METAL3, xa, xb, low)
 
-    # one psd strip across the slice, because the tiles' own would leave gaps under the 0.31 um space
-    rect(PSD, 0.0, row.pt - 1.8, WIDTH, row.pt + 0.3)
     hwire(METAL3, 0.45, TRUNK["DL"], dl)
     hwire(METAL3, PITCH - 0.44, COLUMNS * PITCH - 0.44, dlb)
     for net, level in (("DL", dl), ("DLB", dlb)):
         via(TRUNK[net], level, 3, 4, "hv")
         trunk_span.setdefault(net, []).append(level)
     periphery_rails(row)
+    row.top = row.nt + 1.3
     return row
 
 
+def share_capacitor(top, reset):
+    # MIM under the periphery; its top plate comes down through TopVia1 and Via4 to the share line on metal4,
+    # its bottom plate through Via4 to the VSS trunk
+    side = 14.0
+    x0, y1 = (WIDTH - side) / 2, top
+    y0 = y1 - side
+    rect(MIM, x0, y0, x0 + side, y1)
+    rect(METAL5, x0 - 0.6, y0 - 1.6, x0 + side + 0.6, y1 + 0.6)
+    count = int((side - 2 * 0.36 + 0.84) / (0.42 + 0.84) + 1e-6)
+    start = (side - (count * 1.26 - 0.84)) / 2
+    for i in range(count):
+        for j in range(count):
+            box(VMIM, x0 + start + 0.21 + i * 1.26, y0 + start + 0.21 + j * 1.26, 0.42, 0.42)
+    rect(TOPMETAL1, x0 + start - 0.42, y0 + start - 0.42, x0 + side - start + 0.42, y1 - start + 0.42)
+
+    # top plate out above the capacitor
+    island = y1 + 2.0
+    rect(TOPMETAL1, SHARE - 0.82, y1 - start, SHARE + 0.82, island + 0.63)
+    rect(METAL5, SHARE - 0.31, island - 0.31, SHARE + 0.31, island + 1.0)
+    box(TOPVIA1, SHARE, island, 0.42, 0.42)
+    box(VIA4, SHARE, island + 0.7, VIA, VIA)
+    box(METAL4, SHARE, island + 0.7, PAD, PAD)
+    vwire(METAL4, SHARE, island + 0.7, reset)
+
+    # bottom plate to VSS
+    for x in (TRUNK["VSS"] - 0.45, TRUNK["VSS"], TRUNK["VSS"] + 0.45):
+        box(VIA4, x, y0 - 1.1, VIA, VIA)
+    hwire(METAL4, TRUNK["VSS"] - 0.45, TRUNK["VSS"] + 0.45, y0 - 1.1, 0.29)
+
+
 def column_periphery(y):
-    wa = wa_buffer(y)
-    caps = share_capacitors(wa.vdd + 0.78)
-    switches = share_switches(caps.nt + 1.0)
-    logic = assist_logic(switches.vdd + 0.78)
+    wa, reset = wa_buffer(y)
+    switches, share = share_switches(wa.vdd + 0.78)
+    logic = assist_logic(switches.nt + 1.0)
     eq = equalisers(logic.vdd + 0.78)
     select = selects(eq.vdd + 0.78)
     clamps = clamps_and_headers(select.vdd + 0.78)
     gates = pass_gates(clamps.vdd + 0.78)
     top = gates.top
+    vwire(METAL4, SHARE, reset, share)
 
     # vertical tracks of each tile
     track("wal", 0, wa.jog, logic.pad)
     for c in range(COLUMNS):
         x = c * PITCH
-        track("share", c, caps.pad, switches.nb + 0.15)
-        track("assistb", c, switches.pad, logic.nb + 0.25)
-        track("vddc", c, switches.pt - 0.5, top - 0.11)
+        track("vddc", c, switches.nb + 1.5, top - 0.11)
         track("pass", c, logic.pad, gates.nb - 0.35)
-        track("assist", c, logic.jog, clamps.pb - 0.35)
+        track("assist", c, switches.pad, clamps.pb - 0.35)
         track("clamp", c, eq.nt - 0.25, clamps.pad)
-        track("cselb", c, select.jog, gates.pt + 0.35)
         track("bl", c, clamps.nb + 0.3, top - 0.11)
         track("blb", c, clamps.nb + 0.3, top - 0.11)
         for name, port in (("bl", "BL"), ("blb", "BLB"), ("vddc", "VDDC")):
             ports[f"{port}{c}"] = (METAL2, x + TRACK[name], top - 0.2)
-    return gates
+    return wa, reset
 
 
 ports = {}
@@ -720,7 +760,8 @@ def draw_trunks():
 def datapath():
     write = write_driver(0.0)
     loads = sense_amplifier(write.vdd + 0.78)
-    column_periphery(loads.nt + 1.0)
+    wa, reset = column_periphery(loads.nt + 1.0)
+    share_capacitor(wa.vss - 3.5, reset)
 
 
 def main():

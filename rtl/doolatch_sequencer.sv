@@ -4,8 +4,8 @@ module doolatch_sequencer #(
   parameter int SETUP_CYCLES    = 1,  // capture to wordline on
   parameter int SENSE_CYCLES    = 1,  // read: wordline on to sense enable
   parameter int HOLD_CYCLES     = 1,  // read: sense enable to close
-  parameter int CLAMP_CYCLES    = 0,  // write: wordline, assist and column select on to column release and write enable
-  parameter int ASSIST_CYCLES   = 2,  // write: write enable to end of assist
+  parameter int CLAMP_CYCLES    = 1,  // write: wordline, assist and column select on to column release and write enable
+  parameter int ASSIST_CYCLES   = 1,  // write: write enable to end of assist
   parameter int RECOVERY_CYCLES = 1,  // write: end of assist to wordline off
   parameter int RELEASE_CYCLES  = 1,  // write: wordline off to column release
   parameter int WAKE_CYCLES     = 2   // wake edge to busy low

@@ -56,11 +56,11 @@ build/sequencer_tb_long.vvp: rtl/tb/sequencer_tb.sv $(SEQUENCER_RTL)
 	  -P sequencer_tb.CLAMP=1 -P sequencer_tb.ASSIST=3 -P sequencer_tb.RECOVERY=2 -P sequencer_tb.RELEASE=2 \
 	  -P sequencer_tb.WAKE=3 $(SEQUENCER_RTL) rtl/tb/sequencer_tb.sv
 
-# the write one cycle longer with the column clamped while the wordline
-# rises, and a one-cycle wake
+# the column released with the wordline, which builds no clamp registers,
+# and a one-cycle wake
 build/sequencer_tb_late.vvp: rtl/tb/sequencer_tb.sv $(SEQUENCER_RTL)
 	mkdir -p build
-	iverilog -g2012 -Wall -o $@ -s sequencer_tb -P sequencer_tb.CLAMP=1 -P sequencer_tb.WAKE=1 \
+	iverilog -g2012 -Wall -o $@ -s sequencer_tb -P sequencer_tb.CLAMP=0 -P sequencer_tb.ASSIST=2 -P sequencer_tb.WAKE=1 \
 	  $(SEQUENCER_RTL) rtl/tb/sequencer_tb.sv
 
 # the synthesised netlist on the kit's Verilog models, whose specify blocks

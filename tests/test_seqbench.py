@@ -26,10 +26,10 @@ CHANGES = {
     "data": [(4, 0x6), (8, 0x9), (20, 0x2)],
     "wlen": [(5, 1), (7, 0), (9, 1), (12, 0)],
     "sae": [(6, 1), (7, 0)],
-    "we": [(9, 1), (13, 0)],
+    "we": [(10, 1), (13, 0)],
     "wa": [(9, 1), (11, 0)],
     "csel": [(5, 0b0010), (7, 0), (9, 0b0100), (13, 0)],
-    "eq": [(5, 0b1101), (7, 0b1111), (9, 0b1011), (13, 0b1111), (14, 0), (17, 0b1111)],
+    "eq": [(5, 0b1101), (7, 0b1111), (10, 0b1011), (13, 0b1111), (14, 0), (17, 0b1111)],
     "sleep_n": [(14, 0), (17, 1)],
 }
 
@@ -110,6 +110,21 @@ def test_write_closes_its_column_in_the_first_idle_cycle():
     trace = predicted()
     assert (trace[12]["busy"], trace[12]["we"], trace[12]["csel"], trace[12]["eq"]) == (0, 1, 0b0100, 0b1011)
     assert (trace[13]["we"], trace[13]["csel"], trace[13]["eq"]) == (0, 0, 0b1111)
+
+
+def test_write_holds_its_column_clamped_for_one_cycle():
+    trace = predicted()
+    step = trace[9]
+    assert (step["wlen"], step["wa"], step["csel"], step["eq"], step["we"]) == (1, 1, 0b0100, 0b1111, 0)
+    assert (trace[10]["eq"], trace[10]["we"]) == (0b1011, 1)
+
+
+def test_scoreboard_counts_an_early_column_release():
+    trace = predicted()
+    trace[9] = dict(trace[9], eq=0b1011, we=1)
+    score = replay(trace)
+    assert score.mismatches == {"eq": 1, "we": 1}
+    assert score.failures == 2
 
 
 def test_scoreboard_counts_a_write_enable_left_open():

@@ -28,7 +28,7 @@ class Access:
 
 # the datasheet's phase table at the default phase lengths
 READ = Access(cycles=4, wlen=(1, 3), column=(1, 3), sae=(2, 3))
-WRITE = Access(cycles=5, wlen=(1, 4), column=(1, 5), we=(1, 5), wa=(1, 3))
+WRITE = Access(cycles=5, wlen=(1, 4), column=(1, 5), release=(2, 5), we=(2, 5), wa=(1, 3))
 WAKE_CYCLES = 2
 
 # RST_N passes two flip-flops, and the edge after them only moves the idle state, so

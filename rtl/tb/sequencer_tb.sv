@@ -4,8 +4,8 @@ module sequencer_tb #(
   parameter int SETUP    = 1,
   parameter int SENSE    = 1,
   parameter int HOLD     = 1,
-  parameter int CLAMP    = 0,
-  parameter int ASSIST   = 2,
+  parameter int CLAMP    = 1,
+  parameter int ASSIST   = 1,
   parameter int RECOVERY = 1,
   parameter int RELEASE  = 1,
   parameter int WAKE     = 2

@@ -3,7 +3,8 @@ sequencer check: one read and one write, sleep, wake-up and one read through the
 
 * CLK rises at 0.5 ns and every 1 ns after. RST_N is released at 2.2 ns, so
 * BUSY falls after the edge at 4.5 ns. The read (row 9, select 2) is accepted
-* at 5.5 ns and the write (row 5, select 1, data 1010) at 9.5 ns. SLEEP is
+* at 5.5 ns and the write (row 5, select 1, data 1010) at 9.5 ns, whose BUSY
+* falls after the edge at 13.5 ns and whose column closes at 14.5 ns. SLEEP is
 * high from 15 to 17 ns, so the edge at 15.5 ns enters sleep and the edge at
 * 17.5 ns wakes. The request at 16.5 ns (row 15, select 0, data 0101) falls in
 * sleep and is ignored. BUSY falls after the edge at 19.5 ns, and the read at
@@ -86,14 +87,14 @@ tran 10p 25n
 let half = supply / 2
 
 * levels 0.9 ns after each of the 24 edges, against the phase table
-compose expect_busy values 1 1 1 1 0 1 1 1 0 1 1 1 1 1 0 1 1 1 1 0 1 1 1 0
+compose expect_busy values 1 1 1 1 0 1 1 1 0 1 1 1 1 0 0 1 1 1 1 0 1 1 1 0
 compose expect_wlen values 0 0 0 0 0 0 1 1 0 0 1 1 1 0 0 0 0 0 0 0 0 1 1 0
 compose expect_sae values 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0
-compose expect_we values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0
+compose expect_we values 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0 0
 compose expect_wa values 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0
 compose expect_sleep_n values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1
 compose expect_eq0 values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1
-compose expect_eq1 values 1 1 1 1 1 1 1 1 1 1 0 0 0 0 1 0 0 1 1 1 1 1 1 1
+compose expect_eq1 values 1 1 1 1 1 1 1 1 1 1 1 0 0 0 1 0 0 1 1 1 1 1 1 1
 compose expect_eq2 values 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1
 compose expect_eq3 values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 0 0 1
 compose expect_csel0 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -142,7 +143,7 @@ foreach signal busy wlen sae we wa sleep_n eq0 eq1 eq2 eq3 csel0 csel1 csel2 cse
 end
 
 * clock to output, 50 % to 50 %, at the edges of the first read (6.5 to 8.5 ns), the write (10.5 to 14.5 ns),
-* sleep entry (15.5 ns), wake (17.5 and 19.5 ns)
+* sleep entry (15.5 ns), wake (17.5 and 19.5 ns); the write's column is released at 11.5 ns
 meas tran read_wlen_rise trig v(clk) val=$&half rise=1 td=6.4n targ v(wlen) val=$&half rise=1 td=6.4n
 meas tran read_eq_fall trig v(clk) val=$&half rise=1 td=6.4n targ v(eq2) val=$&half fall=1 td=6.4n
 meas tran read_csel_rise trig v(clk) val=$&half rise=1 td=6.4n targ v(csel2) val=$&half rise=1 td=6.4n
@@ -152,9 +153,9 @@ meas tran read_sae_fall trig v(clk) val=$&half rise=1 td=8.4n targ v(sae) val=$&
 meas tran read_eq_rise trig v(clk) val=$&half rise=1 td=8.4n targ v(eq2) val=$&half rise=1 td=8.4n
 meas tran read_csel_fall trig v(clk) val=$&half rise=1 td=8.4n targ v(csel2) val=$&half fall=1 td=8.4n
 meas tran write_wlen_rise trig v(clk) val=$&half rise=1 td=10.4n targ v(wlen) val=$&half rise=1 td=10.4n
-meas tran write_eq_fall trig v(clk) val=$&half rise=1 td=10.4n targ v(eq1) val=$&half fall=1 td=10.4n
+meas tran write_eq_fall trig v(clk) val=$&half rise=1 td=11.4n targ v(eq1) val=$&half fall=1 td=11.4n
 meas tran write_csel_rise trig v(clk) val=$&half rise=1 td=10.4n targ v(csel1) val=$&half rise=1 td=10.4n
-meas tran write_we_rise trig v(clk) val=$&half rise=1 td=10.4n targ v(we) val=$&half rise=1 td=10.4n
+meas tran write_we_rise trig v(clk) val=$&half rise=1 td=11.4n targ v(we) val=$&half rise=1 td=11.4n
 meas tran write_wa_rise trig v(clk) val=$&half rise=1 td=10.4n targ v(wa) val=$&half rise=1 td=10.4n
 meas tran write_wa_fall trig v(clk) val=$&half rise=1 td=12.4n targ v(wa) val=$&half fall=1 td=12.4n
 meas tran write_wlen_fall trig v(clk) val=$&half rise=1 td=13.4n targ v(wlen) val=$&half fall=1 td=13.4n

@@ -156,12 +156,12 @@ module doolatch_sequencer #(
   // The column window has its own start register and an active-low keep
   // register, so that column_off is one AOI of registers and EQ can take the
   // sleep terms in its second gate. A write selects its column with the
-  // wordline and releases its clamp CLAMP_CYCLES later, so then the clamp
-  // window has start and copy registers of its own and shares the keep
-  // register.
+  // wordline and keeps its clamp on for CLAMP_CYCLES more, while its token
+  // is in the first places of the write chain, so EQ needs no register of
+  // its own for that window.
   (* keep *) logic       wordline_set;
   (* keep *) logic [3:0] column_off;
-  (* keep *) logic [3:0] clamp_on;
+  logic       clamp_hold;
   logic       wordline_close;
   logic       column_start, column_keep;
   logic       wordline_copy, sense_copy, write_copy, assist_copy;
@@ -177,21 +177,9 @@ module doolatch_sequencer #(
   assign column_off    = ~(({4{column_start}} & select) | (column_copy & {4{column_keep}}));
 
   if (CLAMP_CYCLES == 0) begin : clamp_with_select
-    assign clamp_on = column_off;
+    assign clamp_hold = 1'b0;
   end else begin : clamp_window
-    logic       release_start;
-    logic [3:0] release_copy;
-
-    assign clamp_on = ~(({4{release_start}} & select) | (release_copy & {4{column_keep}}));
-
-    always_ff @(posedge clock or negedge reset_n)
-      if (!reset_n) begin
-        release_start <= 1'b0;
-        release_copy  <= 4'b0000;
-      end else begin
-        release_start <= read_token[SETUP_CYCLES-1] | write_token[WRITE_DRIVE-1];
-        release_copy  <= ~clamp_on;
-      end
+    assign clamp_hold = |write_phase[WRITE_DRIVE-2:SETUP_CYCLES-1];
   end
 
   // column_keep resets low, so that it needs no inverted register. The copies
@@ -235,7 +223,7 @@ module doolatch_sequencer #(
       we      <= write_next;
       wa      <= assist_next;
       csel    <= ~column_off;
-      eq      <= clamp_on & {4{enter_n & stay_n}};
+      eq      <= (column_off | {4{clamp_hold}}) & {4{enter_n & stay_n}};
       sleep_n <= ~asleep_next;
     end
 

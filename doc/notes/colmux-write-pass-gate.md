@@ -1,5 +1,7 @@
 # Pass gates for the write lift
 
+The voltage-mode write that needed these transmission gates was replaced by the current-mode write, which lifts no line past 0.5 V, and the PMOS halves were removed (note "Current-mode write").
+
 ## Design
 
 An NMOS pass gate with its gate at the supply cannot pass a level above VDD - Vtn, and at sf_cold (1.08 V, -40 C, slow NMOS with body effect) that is near 0.5 V. The static write trip of a cell with a strong driver is of the same order (0.54 V at sf_cold for the stand-in cell used before the project's bitcell existed, access 0.15/0.8 um, driver 0.5/0.2 um, load 0.15/1 um, in a slow bitline ramp). Each pass gate of the column mux is therefore a transmission gate. The PMOS takes its gate from the inverted select that the local CSEL buffer already makes. During a read the lines stay under about 0.35 V, where the PMOS is off, so the read path is unchanged.

@@ -1,5 +1,7 @@
 # Column-supply write assist
 
+This assist and the voltage-mode driver it served were replaced by the deep assist on one MIM capacitor a slice and the current-mode driver (note "Current-mode write"). The note is kept for the figures of the first build.
+
 ## Design
 
 Each column has its own cell supply VDDC, which feeds the sources and n-wells of its cells' PMOS drivers. A 3/0.13 um PMOS header in the slice ties VDDC to VDDA. While WA and the column's select are both high, a NAND and an inverter turn the header off and a 1/0.13 um PMOS switch connects VDDC to a 3/2 um NMOS gate capacitor that was reset to ground. The charge shared between the column's supply load and that gate pulls VDDC down by about 0.3 to 0.36 V, which weakens the driver of the old 1 node and lowers the trip of the opposite inverter. WA falls two cycles after it rises, the header restores VDDC, and the written cell then has a full cycle to reach its rails before the wordline falls. No reference line or static current is needed, and the drop follows the supply.

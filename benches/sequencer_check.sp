@@ -77,7 +77,8 @@ CWL3 wl3 0 60f
 CWL5 wl5 0 60f
 CWL9 wl9 0 60f
 
-.option method=gear reltol=1e-4
+* KLU: the default solver took over 20 CPU minutes for the first 9 ns at ss_cold
+.option method=gear reltol=1e-4 klu
 .save v(clk) v(busy) v(wlen) v(sae) v(we) v(wa) v(sleep_n) v(eq0) v(eq1) v(eq2) v(eq3) v(csel0) v(csel1) v(csel2) v(csel3)
 + v(row0) v(row1) v(row2) v(row3) v(data0) v(data1) v(data2) v(data3) v(wl5) v(wl9)
 

@@ -20,6 +20,7 @@ The macro deck takes a read right after a write. Its read-swing window used to s
 | cocotb testbench and reset test (`signoff sim ... seqbench`) | 0 failures, 0 unknown outputs |
 | seqflow (`signoff sim ... seqflow`) | 0 violations, slow +0.0156 ns, fast +0.1222 ns |
 | sequencer_check at tt, synthesised netlist, hand run | 0 output errors, 0 glitches |
+| sequencer_check at ss_cold, synthesised netlist, hand run with KLU | 0 output errors, 0 glitches, clock to EQ 537 ps, to WLEN 502 ps |
 | macro at tt, old write driver released at edge 1, extracted slice | 16 of 16 words, access 3.0915 ns, swing 313.7 mV |
 | macro at tt, current-mode write, extracted slice | 16 of 16 words, access 3.1121 ns, swing 333.3 mV |
 | pattern at tt, current-mode write | 60 of 60 words |

@@ -78,3 +78,23 @@ clean:
 .PHONY: seqflow
 seqflow: build/doolatch_sequencer.v
 	$(PYTHON_BASE) scripts/seqflow.py
+
+# the schematic slice's sleep current at ff_hot and its read and write energy at tt, by device group
+.PHONY: slice-split
+slice-split: setup netlists
+	signoff sim $(SIGNOFF_CONFIG) slice_sleep --corner ff_hot --schematic --out build/slice-split/sleep
+	signoff sim $(SIGNOFF_CONFIG) slice_energy --corner tt --schematic --out build/slice-split/energy
+
+# mean leakage of a column of cells over its mismatch run against the nominal column, at ff_hot
+.PHONY: standby-mismatch
+standby-mismatch: setup
+	signoff sim $(SIGNOFF_CONFIG) cellleak --corner ff_hot --samples 0 --out build/standby-mismatch/nominal
+	signoff sim $(SIGNOFF_CONFIG) cellleak --corner ff_hot --samples 30 --out build/standby-mismatch/samples
+	$(PYTHON) -m doolatch.leakmean build/standby-mismatch/nominal/spec/cellleak/ff_hot build/standby-mismatch/samples/spec/cellleak
+
+# the sleep clamp's level and loop gain over 30 mismatch samples at sf_cold and ff_hot
+.PHONY: clamp-mismatch
+clamp-mismatch: setup netlists
+	for corner in sf_cold ff_hot; do \
+	  signoff sim $(SIGNOFF_CONFIG) clamp_loop --corner $$corner --samples 30 --out build/clamp-mismatch/$$corner || exit 1; \
+	done

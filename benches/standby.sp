@@ -96,9 +96,9 @@ set wr_vecnames
 save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
-* Steps of up to 10 ns: the sleep rail rises through the array's leakage, overshoots to about
-* 0.65 V near 3 us at ff_hot and settles at its clamp level after about 10 us, while the access
-* before it only needs its edges resolved.
+* Steps of up to 10 ns: the sleep rail rises through the array's leakage and reaches its clamp
+* level a few us after entry at ff_hot, with no more than a few mV of overshoot (sleep_entry
+* testbench), while the access before it only needs its edges resolved.
 tran 10p 12006n 0 10n
 wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)

@@ -10,21 +10,25 @@ XBP2 awake sleepb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 * footer
 XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV (not simulated); wake 0.46 ns at ss_cold in the footer testbench; minimum length, since a longer nmos leaks more in sleep
 
-* Reference string. Three pmos diodes, each in its own well, and the nmos mirror diode XC2 share
-* VDD, so each pmos sits near a third of VDD less XC2's 0.04 to 0.18 V. That deep the string still
+* Bias string. Three pmos diodes, each in its own well, and the nmos mirror diode XC2 share VDD,
+* so each pmos sits near a third of VDD less XC2's 0.04 to 0.18 V. That deep the string still
 * carries 15 pA at ss_cold, well above the solver's tolerances and junction leakage. The pmos are
 * single 10 um gates, because stacks of them found no direct operating point in ngspice.
 XR1 r2 r2 VDD VDD sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ least width over the PCell's longest gate: 15 pA at ss_cold, 23 nA at ff_hot (simulated)
 XR2 r1 r1 r2 r2 sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XR1
 XR3 mirror mirror r1 r1 sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ as XR1
 
-* follower bias
+* shift bias
 XC2 mirror mirror VSS VSS sg13_lv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wide, so it takes little of the string's voltage and the string keeps 15 pA at ss_cold (simulated)
-XC3 follow mirror VSS VSS sg13_lv_nmos w=1.5u l=10u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5 of XC2 by width, 1.5 to 2 by simulation, so XS runs at about twice the string's current density
+XC3 shifted mirror VSS VSS sg13_lv_nmos w=1.5u l=10u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5 of XC2 by width: XH's bias, 29 pA at ss_cold and 35 nA at ff_hot (simulated)
 
-* Clamp. XS has its gate on VSS and its well on VDD. At the string's current density its
-* source-gate voltage is that of a string diode plus its body effect, about 0.1 V, so VSSC sits
-* near VDD/3 + 0.1 V at every corner. XK takes the array's leakage through XS's drain.
-XS follow VSS VSSC VDD sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same device as XR1, so that VSSC tracks the string; 1.5 um2 of gate, about 12 fF by estimate, keeps the follow node fast at the cold bias
-XK VSSC follow VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ sinks the array's 0.3 uA at ff_hot with its gate 0.16 V above VSS (reduced testbench)
+* Clamp. XH, a pmos diode in its own well, carries the shift bias from VSSC down to the node
+* shifted, so XK's gate sits one string diode's voltage below VSSC, and VSSC settles where XK
+* sinks the array's leakage at that gate voltage. The pmos shift and the nmos shunt move in
+* opposite directions over the process skews, which keeps the level within 462 to 575 mV over
+* the five corners and 457 to 579 mV over the crossings of supply and temperature. The node
+* shifted is held by a diode and not by a current source, so VSSC is the clamp's only slow node
+* and nothing has to slew at sleep entry (note "Sleep clamp loop stability").
+XH shifted shifted VSSC VSSC sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same device as the string's, well on its source: with the well on VDD its body effect rose with the supply and put VSSC at 629 mV at ss, 1.32 V, -40 C
+XK VSSC shifted VSS VSS sg13_lv_nmos w=1.2u l=1u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ sets the level, 575 mV at ff_hot, where a lower rail would raise the array's standby leakage; 1.2 um2 of gate for matching; a longer gate is stronger here (reverse short-channel effect)
 .ends

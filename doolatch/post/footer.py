@@ -9,7 +9,7 @@ from doolatch.measure import MeasureError, crossings
 from doolatch.readout import supply_from_environment
 from doolatch.waves import WaveError, column, read_wrdata
 
-DECK = Path("benches/footer.sp")
+DECK = Path("benches/sleep_pattern.inc")
 ROWS = 16
 COLUMNS = 16
 WAKE_LIMIT = 0.05

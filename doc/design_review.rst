@@ -4,7 +4,10 @@ Design review
 The plan of the macro was reviewed against the specification before design work
 began, and a second reading of the plan added cases S1 to S4. After the first build,
 its waveforms and the revised plan (write assist, sleep mode, drawn slice) added
-cases R15 to R24. Each finding below
+cases R15 to R24. A review of the netlists and waveforms of the built macro added
+R25 to R28, and a reading of the plan revised after it R39, R40 and R43 (the read,
+model and layout cases of those reviews, R29 to R38, R41, R42 and R44, are not in
+this table yet). Each finding below
 gives the failing case, its severity, the fix taken (or the reason for none) and
 the testbench or recorded run that covers it. Rows named here are rows of the
 signoff configuration; a row that is not met yet stands in ``signoff/pending``.
@@ -232,3 +235,72 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - The sense input loads lose their gate voltage in sleep, and the standby
        testbench prints each block's current from its own supply branch.
      - standby_leakage and its split in the datasheet.
+   * - R25
+     - The write driver was a voltage-mode driver: it lifted the data line to 810 to
+       1193 mV and the bitline to 865 to 1238 mV (94 % of VDDA at ff_hot), and the
+       slices took 2.307 of the 3.786 pJ of a write at tt.
+     - serious
+     - The p-type separated flip-flop current-mode driver of the reference paper,
+       after the cell's nodes are pulled together by a deep VDDC drop with the column
+       clamped (note "Current-mode write"). The written bitline now peaks at 247 to
+       458 mV over the corners and samples.
+     - write_swing (the project's row, at most 500 mV, 16 samples, every corner) and
+       write_flip; the write testbench prints the peaks of every write.
+   * - R26
+     - The sleep clamp is a loop whose stability, start-up and overshoot were not
+       shown: its levels came from an operating point and a 24 ns transient that
+       started there, while at ff_hot VSSC peaked at 579.3 mV after sleep entry.
+     - serious
+     - The follower clamp had 15 to 31 degrees of phase margin. It is now a
+       level-shifted diode whose only slow node is VSSC: 105 to 180 degrees, VSSC
+       462 to 575 mV, overshoot after entry at most 2.4 mV (note "Sleep clamp loop
+       stability"). The mismatch run (make clamp-mismatch) gave 454 to 469 mV at
+       sf_cold over 30 samples and 567 to 586 mV at ff_hot over 29, one sample
+       finding no operating point.
+     - sleep_clamp_phase_margin, sleep_clamp_startup and sleep_entry_peak (rows of
+       the project's own at every corner), with sleep_clamp_low and sleep_clamp_high.
+       A broken bias string (XR1 removed) still lands inside the window, so no row
+       catches it.
+   * - R27
+     - The standby figure had 2 % of margin, 979.1 nA at ff_hot with the slices at
+       514 nA.
+     - serious
+     - The slice's sleep current is split by device group (slice_sleep testbench,
+       note "Sleep current of the data path slice"), and the mean cell leakage over
+       30 mismatch samples is 1.02 times the nominal (make standby-mismatch).
+     - standby_leakage, and its split in the datasheet.
+   * - R28
+     - The hold margin was taken with both bitlines grounded, while in sleep they
+       float near 130 mV.
+     - minor
+     - The hold testbench finds each bitline's floating level per corner and sample
+       and takes the margin there (note "Hold margin at the floating bitline
+       level"); the margin moved by at most 0.1 mV.
+     - hold_snm.
+   * - R39
+     - The PMOS share switch stops near abs(Vtp) plus body effect and the NMOS gate
+       capacitor loses its value below threshold, so the share cannot bring VDDC to
+       the 0.45 to 0.7 V at which the cell's nodes come together.
+     - serious
+     - An NMOS share switch with its gate at VDDA and one 14 x 14 um MIM capacitor a
+       slice, ratio set at ff_hot: VDDC falls to 165 to 345 mV over the corners.
+     - The write testbench prints abs(Q - QB) at the end of the clamped step, the
+       lowest VDDC and the peaks at every corner and sample, with write_swing and
+       write_flip.
+   * - R40
+     - The plan's CPU count did not match its phase table: 16 writes of six cycles and
+       32 reads of four give 224 ns, not 163 ns.
+     - minor
+     - The clamped step uses edge 2 of the write, and the write now takes the next
+       request on the edge that closes its column, so it takes five cycles; the
+       macro deck is 205 ns (note "Write of five cycles").
+     - The README's CPU table for each run.
+   * - R43
+     - The planned checks of the clamp would not see its overshoot, a slewing event
+       at entry while the follower's node is still at ground.
+     - serious
+     - A testbench built for sleep entry: the whole array on the footer and clamp,
+       awake for 200 us, then sleep for 2 ms at every corner, large steps after the
+       entry edge. The redesigned clamp has no node that must slew at entry. The
+       hold margin is taken with the sleep rail at 600 mV, the limit of the peak.
+     - sleep_entry_peak (at most 600 mV, every corner) and hold_snm.

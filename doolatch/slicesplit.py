@@ -29,7 +29,8 @@ GROUPS = {
         ("colmux_pass_gates", r"XP[GP]B?\d"),
         ("colmux_assist_logic", r"XA[NP]\d[a-z]?"),
         ("colmux_headers", r"XH\d"),
-        ("colmux_share", r"XA[SRC]\d?"),
+        ("colmux_share", r"XA[SRCW]\d?"),
+        ("colmux_sleep_gating", r"XSL[NP]\d|XS[HF]"),
     ],
     "sense": [
         ("sense_sae_buffer", r"XB[NP]\d"),
@@ -51,8 +52,9 @@ GROUPS = {
     ],
 }
 
-# nets that a group supplies besides its own VDD: the headers feed the column supplies
-SUPPLIED = {"colmux": [(r"VDDC\d", "colmux_headers")]}
+# nets that a group supplies besides its own VDD: the headers feed the column supplies, and the
+# sleep header feeds the gated second stages
+SUPPLIED = {"colmux": [(r"VDDC\d", "colmux_headers"), (r"vddg", "colmux_sleep_gating")]}
 
 # the group that holds a net that several groups drive; the precharge holds the latch nodes high
 # while SAE is low, and so feeds the gates behind them

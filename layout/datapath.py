@@ -188,16 +188,30 @@ class Row:
     def pmos(self, x, w, l=0.13, nf=1, bare=()):
         return Mos(x, self.pt - w, w, l, nf, pmos=True, bare=bare)
 
-    def inverter(self, x, wn, wp, mirror=False):
+    def inverter(self, x, wn, wp, mirror=False, gated="", shift=False, lp=0.13):
         # returns (input pad x, output strip x); the output runs through the gap on metal1
-        n, p = self.nmos(x, wn), self.pmos(x, wp)
+        # gated lists the sides whose source stays off the rail for a sleep rail; shift moves the pmos
+        # one strip right, so that its source clears the metal2 track over the stage
+        n = self.nmos(x, wn)
+        p = self.pmos(x + DIFFUSION + 0.13 if shift else x, wp, lp)
         source, drain = (1, 0) if mirror else (0, 1)
+        p_source = 1 if shift else source
         gate = n.gates[0]
-        rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
+        if shift:
+            rect(PSD, x - 0.3, p.y - 0.3, p.right + 0.3, p.top + 0.3)
+            bend = self.pb - 0.2
+            rect(POLY, gate - 0.065, n.top, gate + 0.065, bend + 0.065)
+            rect(POLY, gate - 0.065, bend - 0.065, p.gates[0] + 0.065, bend + 0.065)
+            rect(POLY, p.gates[0] - 0.065, bend - 0.065, p.gates[0] + 0.065, p.y)
+        else:
+            rect(POLY, gate - 0.065, n.top, gate + 0.065, p.y)
         pad = n.gate_contact(0, self.pad, 0.2 if mirror else -0.2)
-        n.strip_to(source, self.vss)
-        p.strip_to(source, self.vdd)
+        if "n" not in gated:
+            n.strip_to(source, self.vss)
+        if "p" not in gated:
+            p.strip_to(p_source, self.vdd)
         vwire(METAL1, n.strips[drain], n.middle, p.middle)
+        self.sources = (n.strips[source], n.middle, p.strips[p_source], p.middle)
         return pad, n.strips[drain]
 
     def gate2(self, x, wn, wp, nand, supply=2):
@@ -510,6 +524,10 @@ def sense_amplifier(y):
     via(0.2, logic.jog, 2, 3, "vh")
     vwire(METAL2, 0.2, logic.jog, loads[-1].pad)
 
+    # SLEEP_N up to the column periphery's sleep buffer and reset switch
+    via(sleep_pad, logic.pad, 1, 4, "ntwv")
+    riser_bottom["SLEEP_N"] = logic.pad
+
     rails(logic)
     rails(core)
     ports.update(SAE=(METAL1, sae_pad, logic.pad), SLEEP_N=(METAL1, sleep_pad, logic.pad),
@@ -519,6 +537,32 @@ def sense_amplifier(y):
 
 PITCH = 3.8
 COLUMNS = 4
+# metal4 risers of the column periphery's sleep nets
+RISER = {"vssg": 1.4, "vddg": 3.9, "sleepb": 9.66, "SLEEP_N": 2.645, "war": 7.92, "awake": 11.0}
+sleep_lines = {"vssg": [], "vddg": [], "sleepb": []}
+
+
+def sleep_rail(net, x, y, strip=None, lift=0.0):
+    # a gated source up to its sleep rail, a metal3 line across the row at the source's height;
+    # lift moves the metal2 landing off centre, away from a tie's stub
+    if strip is not None and abs(strip - x) > 1e-6:
+        hwire(METAL1, strip, x, y)
+    box(METAL1, x, y, 0.29, 0.4)
+    box(METAL2, x, y + lift, WIRE, 0.66)
+    via(x, y, 1, 3, "nnh")
+    if y not in sleep_lines[net]:
+        sleep_lines[net].append(y)
+
+
+def draw_sleep_lines():
+    for net, levels in sleep_lines.items():
+        for y in levels:
+            hwire(METAL3, 0.11, WIDTH - 0.11, y)
+            via(RISER[net], y, 3, 4, "hv")
+        ends = levels + riser_ends.get(net, [])
+        vwire(METAL4, RISER[net], min(ends), max(ends))
+
+
 # metal2 tracks from the left edge of each column
 TRACK = {"pass": 0.505, "bl": 0.96, "vddc": 1.95, "clamp": 2.4, "blb": 2.85, "assist": 3.35, "share": 2.46,
          "wal": 2.9}
@@ -547,26 +591,62 @@ def track(name, c, y0, y1):
 
 def wa_buffer(y):
     row = Row(y, 1.0, 0.6)
-    wa_pad, wab = row.inverter(0.4, 0.3, 0.5)
-    wab_in, wal = row.inverter(1.42, 0.3, 0.6)
+    wa_pad, wab = row.inverter(0.4, 0.3, 0.5, gated="n")
+    sleep_rail("vssg", *row.sources[:2])
+    wab_in, wal = row.inverter(1.42, 0.3, 0.6, gated="p")
+    sleep_rail("vddg", *row.sources[2:])
     hwire(METAL1, wab, wab_in, row.pad)
     hwire(METAL1, wal, TRACK["wal"], row.jog)
     via(TRACK["wal"], row.jog, 1, 2, "hv")
 
-    # capacitor reset, right of the first tie, on wab over metal3
-    reset = row.nmos(SHARE - 0.66, 1.0)
-    reset.strip_to(0, row.vss)
-    gate = reset.gate_contact(0, row.pad)
-    via(wab, row.pad, 1, 3, "nbh")
-    via(gate, row.pad, 1, 3, "nbh")
-    hwire(METAL3, wab, gate, row.pad)
-    via(SHARE, reset.middle, 1, 4, "nbbv")
+    # reset switch driver, on WA over metal3; war rises to the share row on metal4
+    war_in, war = row.inverter(5.6, 0.3, 0.5, gated="n")
+    sleep_rail("vssg", *row.sources[:2])
+    via(wa_pad, row.pad, 1, 3, "nth")
+    via(war_in, row.pad, 1, 3, "nth")
+    hwire(METAL3, wa_pad, war_in, row.pad)
+    level = row.nb + 0.86
+    via(war, level, 1, 4, "htwv")
+    hwire(METAL4, war, RISER["war"], level)
+
+    # sleep buffer; SLEEP_N comes up from the sense amplifier on metal4
+    sleep_in, sleepb = row.inverter(9.0, 0.5, 0.5)
+    awake_in, awake = row.inverter(10.02, 0.3, 0.6, lp=0.2)
+    hwire(METAL1, sleepb, awake_in, row.pad)
+    vwire(METAL1, sleep_in, row.pad, row.jog)
+    via(sleep_in, row.jog, 1, 3, "hth")
+    hwire(METAL3, RISER["SLEEP_N"], sleep_in, row.jog)
+    via(RISER["SLEEP_N"], row.jog, 3, 4, "hv")
+    riser_tops["SLEEP_N"] = row.jog
+    via(sleepb, row.pad, 1, 4, "vtwv")
+    riser_ends["sleepb"] = [row.pad]
+
+    # second finger of the awake pmos, its gate bent in below the pair
+    pull_up = row.pmos(10.02, 0.6, 0.2, nf=2)
+    pull_up.strip_to(2, row.vdd)
+    bend = row.pb - 0.2
+    rect(POLY, pull_up.gates[0] - 0.1, bend - 0.065, pull_up.gates[1] + 0.1, bend + 0.065)
+    rect(POLY, pull_up.gates[1] - 0.1, bend - 0.065, pull_up.gates[1] + 0.1, pull_up.y)
+
+    # footer of the first stages, three fingers on awake
+    footer = row.nmos(11.75, 1.0, nf=3)
+    footer.strip_to(0, row.vss)
+    footer.strip_to(2, row.vss)
+    footer.gate_bar([0, 1, 2], row.pad)
+    box(CONT, footer.strips[1], row.pad, CONTACT, CONTACT)
+    box(METAL1, footer.strips[1], row.pad, PAD, PAD)
+    hwire(METAL1, awake, footer.strips[1], row.pad)
+    via(RISER["awake"], row.pad, 1, 4, "ntwv")
+    riser_bottom["awake"] = row.pad
+    for k in (1, 3):
+        sleep_rail("vssg", footer.strips[k], row.nb + 0.15)
+
     periphery_rails(row)
     ports.update(WA=(METAL1, wa_pad, row.pad))
-    return row, reset.middle
+    return row, row.nb + 0.5
 
 
-def share_switches(y):
+def share_switches(y, wa_level):
     # one nmos a column from its supply to the shared capacitor, gate on assist
     row = Row(y, 2.0, 0.0, pmos=False)
     level = row.nb + 0.5
@@ -580,6 +660,30 @@ def share_switches(y):
         via(switch.strips[1], level, 1, 3, "nth")
     hwire(METAL3, TRACK["share"], (COLUMNS - 1) * PITCH + TRACK["share"], level)
     via(SHARE, level, 3, 4, "hv")
+
+    # capacitor reset between the second and third switch: XAW, XAR, XAR, XAW around the share strip
+    reset = row.nmos(6.75, 1.5, nf=4)
+    reset.strip_to(0, row.vss)
+    reset.strip_to(4, row.vss)
+    via(reset.strips[2], level, 1, 3, "hwh")
+    series = row.nb + 1.0
+    for k in (1, 3):
+        via(reset.strips[k], series, 1, 2, "hv")
+    hwire(METAL2, reset.strips[1], reset.strips[3], series)
+    low, high = reset.top + 0.35, reset.top + 0.87
+    sleep = [reset.gate_contact(k, low) for k in (0, 3)]
+    hwire(METAL1, sleep[0], sleep[1], low)
+    via(sleep[1], low, 1, 3, "nth")
+    hwire(METAL3, sleep[1], RISER["awake"], low)
+    via(RISER["awake"], low, 3, 4, "hv")
+    reset.gate_bar([1, 2], high)
+    box(CONT, reset.strips[2], high, CONTACT, CONTACT)
+    box(METAL1, reset.strips[2], high, PAD, PAD)
+    # metal2 landing kept below the tie stub of the row above
+    box(METAL2, reset.strips[2], high - 0.17, WIRE, 0.66)
+    via(reset.strips[2], high, 1, 4, "nnwv")
+    vwire(METAL4, RISER["war"], wa_level, high)
+    riser_tops["awake"] = low
     periphery_rails(row)
     return row, level
 
@@ -589,7 +693,16 @@ def assist_logic(y):
     for c in range(COLUMNS):
         x = c * PITCH
         (_, wal_pad), assistb = row.gate2(x + 0.31, 0.5, 0.5, nand=True, supply=0)
-        assist_in, assist = row.inverter(x + 1.84, 0.5, 1.0)
+        assist_in, assist = row.inverter(x + 1.84, 0.5, 1.0, gated="p", shift=True)
+        source, middle = row.sources[2:]
+        if c == 0:
+            sleep_rail("vddg", x + 3.78, middle, source, lift=-0.17)
+        else:
+            # the drain strip sits 0.41 um to the left, so the landing is trimmed on that side
+            rect(METAL1, x + 2.81, middle - 0.145, source, middle + 0.145)
+            via(x + 2.92, middle, 1, 3, "nth")
+            if middle not in sleep_lines["vddg"]:
+                sleep_lines["vddg"].append(middle)
         hwire(METAL1, assistb, assist_in, row.jog)
         vwire(METAL1, assist_in, row.jog, row.pad)
         hwire(METAL1, assist, x + TRACK["assist"], row.jog)
@@ -608,8 +721,11 @@ def equalisers(y):
     row = Row(y, 0.5, 1.0)
     for c in range(COLUMNS):
         x = c * PITCH
-        eq_pad, eqb = row.inverter(x + 0.72, 0.3, 0.5)
-        eqb_in, clamp = row.inverter(x + 1.74, 0.5, 1.0)
+        eq_pad, eqb = row.inverter(x + 0.72, 0.3, 0.5, gated="n")
+        source, middle = row.sources[:2]
+        sleep_rail("vssg", x + 0.94, middle, source)
+        eqb_in, clamp = row.inverter(x + 1.74, 0.5, 1.0, gated="p", shift=True)
+        sleep_rail("vddg", *row.sources[2:])
         hwire(METAL1, eqb, eqb_in, row.pad)
         via(clamp, row.nt - 0.25, 1, 2, "vv")
         ports[f"EQ{c}"] = (METAL1, eq_pad, row.pad)
@@ -621,8 +737,11 @@ def selects(y):
     row = Row(y, 0.5, 1.0)
     for c in range(COLUMNS):
         x = c * PITCH
-        pass_in, passed = row.inverter(x + 0.355, 0.5, 1.0, mirror=True)
-        csel_pad, cselb = row.inverter(x + 1.4, 0.5, 1.0)
+        pass_in, passed = row.inverter(x + 0.355, 0.5, 1.0, mirror=True, gated="p")
+        sleep_rail("vddg", *row.sources[2:])
+        csel_pad, cselb = row.inverter(x + 1.4, 0.5, 1.0, gated="n")
+        source, middle = row.sources[:2]
+        sleep_rail("vssg", x + 1.515, middle, source)
         hwire(METAL1, pass_in, cselb, row.jog)
         vwire(METAL1, pass_in, row.jog, row.pad)
         via(passed, row.nt - 0.25, 1, 2, "vv")
@@ -655,6 +774,22 @@ def clamps_and_headers(y):
         box(METAL1, header.strips[1], bar, PAD, PAD)
         hwire(METAL1, header.strips[1], x + TRACK["assist"], bar)
         via(x + TRACK["assist"], bar, 1, 2, "hv")
+
+    # sleep header of the second stages, 2 x 2 um in each of the first two tiles, gate on sleepb
+    gate_level = row.pb + 0.5
+    for c in (0, 1):
+        x = c * PITCH
+        sleep_header = row.pmos(x + 2.9, 2.0, nf=2)
+        sleep_header.strip_to(0, row.vdd)
+        sleep_header.strip_to(2, row.vdd)
+        sleep_header.gate_bar([0, 1], gate_level)
+        box(CONT, sleep_header.strips[1], gate_level, CONTACT, CONTACT)
+        box(METAL1, sleep_header.strips[1], gate_level, PAD, PAD)
+        via(sleep_header.strips[1], gate_level, 1, 3, "nth")
+        sleep_rail("vddg", sleep_header.strips[1], sleep_header.middle)
+        # pSD bridged to the next tile's header, closer than the pSD space
+        rect(PSD, sleep_header.right, sleep_header.y - 0.3, x + PITCH + 1.29, sleep_header.top + 0.3)
+    sleep_lines["sleepb"].append(gate_level)
     periphery_rails(row)
     return row
 
@@ -721,7 +856,7 @@ def share_capacitor(top, reset):
 
 def column_periphery(y):
     wa, reset = wa_buffer(y)
-    switches, share = share_switches(wa.vdd + 0.78)
+    switches, share = share_switches(wa.vdd + 0.78, wa.nb + 0.86)
     logic = assist_logic(switches.nt + 1.0)
     eq = equalisers(logic.vdd + 0.78)
     select = selects(eq.vdd + 0.78)
@@ -729,6 +864,7 @@ def column_periphery(y):
     gates = pass_gates(clamps.vdd + 0.78)
     top = gates.top
     vwire(METAL4, SHARE, reset, share)
+    draw_sleep_lines()
 
     # vertical tracks of each tile
     track("wal", 0, wa.jog, logic.pad)
@@ -747,6 +883,9 @@ def column_periphery(y):
 
 ports = {}
 trunk_span = {}
+riser_tops = {}
+riser_bottom = {}
+riser_ends = {}
 
 
 def draw_trunks():
@@ -762,6 +901,8 @@ def datapath():
     loads = sense_amplifier(write.vdd + 0.78)
     wa, reset = column_periphery(loads.nt + 1.0)
     share_capacitor(wa.vss - 3.5, reset)
+    for net in ("SLEEP_N", "awake"):
+        vwire(METAL4, RISER[net], riser_bottom[net], riser_tops[net])
 
 
 def main():

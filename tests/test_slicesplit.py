@@ -35,6 +35,34 @@ def test_groups_get_their_own_supply_and_probes():
     assert "VP_VDDC0_colmux_share VDDC0 VDDC0__colmux_share 0" in lines
 
 
+GATED = """.subckt doolatch_colmux IN OUT SLEEP_N VDD VSS
+XSLN1 sleepb SLEEP_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XSLP1 sleepb SLEEP_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XSH vddg sleepb VDD VDD sg13_lv_pmos w=8u l=0.13u
+XEP0b OUT IN vddg VDD sg13_lv_pmos w=1u l=0.13u
+XEN0b OUT IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XAR share IN reset VSS sg13_lv_nmos w=3u l=0.13u
+XAW reset SLEEP_N VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends doolatch_colmux
+"""
+
+
+def test_the_gated_stages_draw_through_a_probe_on_the_sleep_header():
+    split = slicesplit.split_block("colmux", GATED)
+    assert split.groups == ["colmux_eq_buffers", "colmux_share", "colmux_sleep_gating"]
+    assert "XSH vddg sleepb vdd_colmux_sleep_gating vdd_colmux_sleep_gating" in split.text
+    assert "XEP0b OUT IN vddg__colmux_eq_buffers vdd_colmux_eq_buffers" in split.text
+    assert "XAW reset SLEEP_N VSS VSS" in split.text
+    assert split.probes["VP_vddg_colmux_eq_buffers"] == ("colmux_sleep_gating", "colmux_eq_buffers", "vddg")
+    supplies = {"colmux_eq_buffers": 0.2 * NA, "colmux_share": 0.0, "colmux_sleep_gating": 3 * NA}
+    probes = {("colmux", probe): 0.0 for probe in split.probes}
+    probes[("colmux", "VP_vddg_colmux_eq_buffers")] = 2 * NA
+    currents, total = slicesplit.group_currents(supplies, probes, [split], [])
+    assert currents["colmux_eq_buffers"] == pytest.approx(2.2 * NA)
+    assert currents["colmux_sleep_gating"] == pytest.approx(1 * NA)
+    assert total == pytest.approx(3.2 * NA)
+
+
 def test_every_device_of_the_slice_is_split():
     for split in slicesplit.load_splits(ROOT / "cells"):
         source = (ROOT / "cells" / f"doolatch_{split.block}.spice").read_text()

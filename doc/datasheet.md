@@ -2,7 +2,7 @@
 
 Doolatch is a 256-bit single-port SRAM macro for IHP SG13G2, organised as 16 rows by 16 columns with a 4:1 column mux, so it stores 64 words of 4 bits. It is built from sg13_lv devices only, on a 1.2 V analog supply VDDA (1.08 to 1.32 V, -40 to 85 C), and its access sequencer runs from a separate logic supply VDDD at the same voltage.
 
-Bitlines and data lines rest at ground. A read opens the wordline with the selected column released from its equalisers, and the node of the cell that holds 1 sources current through its access device into the grounded bitline. The cell's PMOS are therefore the drivers, and read stability rests on the ratio beta_P/beta_A. A current-mode sense amplifier with low-impedance inputs decides on that current, and a current-mode write driver writes by lifting one data line while the selected column's cell supply is lowered for two cycles.
+Bitlines and data lines rest at ground. A read opens the wordline with the selected column released from its equalisers, and the node of the cell that holds 1 sources current through its access device into the grounded bitline. The cell's PMOS are therefore the drivers, and read stability rests on the ratio beta_P/beta_A. A current-mode sense amplifier with low-impedance inputs decides on that current. A write first lowers the selected column's cell supply with the column still clamped, so that the cell's two nodes come together, and a current-mode write driver then decides the cell with a lift of the bitline under 0.5 V.
 
 ## Ports
 
@@ -28,14 +28,13 @@ A request is accepted on a rising edge of CLK that sees CEN high while BUSY is l
 | Edge | Read | Write |
 |---|---|---|
 | 0 | capture A, WEN, D | capture A, WEN, D |
-| 1 | wordline up, selected column released and connected | wordline up, selected column released and connected, write driver on, write assist on (WA) |
-| 2 | sense enable up | |
+| 1 | wordline up, selected column released and connected | wordline up, column selected but still clamped, write assist on (WA), column supply lowered |
+| 2 | sense enable up | selected column released, write driver on |
 | 3 | wordline, column select and sense enable down, column clamped; Q held | write assist off, column supply restored |
-| 4 | idle, next request accepted | wordline down |
-| 5 | | write driver and column select down, column clamped |
-| 6 | | idle, next request accepted |
+| 4 | idle, next request accepted | wordline down; BUSY low |
+| 5 | | write driver and column select down, column clamped; next request accepted |
 
-A read takes four cycles and a write six. In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
+A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. A write cut short by RST_N leaves every cell holding valid data, and the cell being written holds either value (note "Write interrupted by reset"). In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
 
 ## Sleep
 
@@ -43,11 +42,11 @@ Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on 
 
 The sleep rail settles slowly, because the array's leakage alone charges it: at ff_hot it settles at 566.7 mV within the 12 us of the standby testbench, at tt after about 52 us and at ss_cold after about 1 ms, ringing there between 425 and 451 mV (scratch sleep-entry decks, note "Clamp relaxation at sleep entry"). The clamp's bias string of three 0.15/10 um PMOS diodes carries 15 pA at ss_cold and 23 nA at ff_hot. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep (rowdec_check's operating point and the standby testbench, schematic; the first outside the sign-off run, note "Access energy of the row decoder").
 
-## Cell and write assist
+## Cell and write
 
 Each half of the 6T cell has a PMOS driver of 0.6/0.22 um, an NMOS load of 0.15/2 um and an NMOS access device of 0.2/1.3 um. The cell ratio beta_P/beta_A is 5.45 and beta_N/beta_A is 0.47, from a joint sweep of read static noise margin at fs_hot and static write trip at sf_cold over mismatch (`sizing/cell_sweep.py`, table `sizing/cell_sweep.csv`). The drivers' sources and n-wells sit on a cell supply VDDC of their own for each column, and the loads' sources on the sleep rail VSSC.
 
-That ratio keeps the read stable but fights the write, so every write lowers the selected column's VDDC. A 3/0.13 um PMOS header ties each VDDC to VDDA. While WA and the column's select are high, the header is off and a 1/0.13 um PMOS switch shares the column supply's charge with a 3/2 um NMOS gate capacitor that was held at ground, which needs no reference and draws no static current. WA falls two cycles after it rises and the header restores VDDC a cycle before the wordline falls, so the written cell is judged against VDDA.
+That ratio keeps the read stable but fights the write. A write therefore first brings the cell's two nodes together, as the current-mode write of Low-Power CMOS SRAMs with Current-Mode Techniques (section 4) does. A 6/0.13 um PMOS header ties each VDDC to VDDA. While WA and the column's select are high, the header is off and a 2/0.13 um NMOS switch, whose gate swings to VDDA, shares the column supply's charge with a 14 x 14 um MIM capacitor (296 fF, one a slice, reset to ground while WA is low). With the column still clamped and the wordline on, the old 1 node then falls towards the old 0 node. At edge 2 the clamp opens and the p-type separated flip-flop write driver sources a current into one data line and, through the NMOS pass gate, into one bitline, and the cell follows the lifted side. When WA falls the header restores VDDC and the cell resolves fully. The lift stays on the bitline until after the wordline has fallen. The driver holds D in a flip-flop that is set at full swing while WE is low, and has no path from VDDA to the data lines then. Nothing in the write needs a reference line or draws static current (note "Current-mode write").
 
 ## Characteristics
 

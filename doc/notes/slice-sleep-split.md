@@ -57,6 +57,10 @@ The 500 nA stretch row cannot be reached in the slices alone, because the array,
 
 The cellleak testbench holds one column of 16 cells in sleep with the sleep rail at 600 mV and its bitlines floating on the slice's devices, and takes the column supply's current at the operating point. At ff_hot it gives 19.37 nA without mismatch and a mean of 19.75 nA over 30 samples (highest 20.45 nA), a ratio of 1.020 (`make standby-mismatch`). The mean leakage over mismatch is therefore about 2 % above the nominal figure, so the cells' 335.6 nA of the standby run stand for about 342 nA over mismatch.
 
+## Built
+
+The third cut is built in the column periphery and drawn, with the share fix, and is described in the note "Sleep gating of the column periphery". The reset pair is 3/0.13 um each rather than twice the 1 um pair, with XAR on a driver of its own and XAW on the column periphery's awake line (note "Share capacitor reset at wake"). The sense amplifier's XSLP2 stays at 0.5/0.13 um, because 0.75/0.2 um does not fit the drawn logic row. The slice_sleep testbench at ff_hot gives the schematic slice 65.56 nA, against 129.3 nA before.
+
 ## Open
 
-The cuts were measured on the schematic slice only, and the write testbench ran without mismatch. The layout, the slice's SLEEP_N wiring into the column periphery and the macro's testbenches have not been run with them.
+The cuts in the table above were measured on the schematic slice only, and the write testbench ran without mismatch. The built cut's own runs, on the extracted slice too, are in the note "Sleep gating of the column periphery".

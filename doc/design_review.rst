@@ -266,8 +266,11 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        514 nA.
      - serious
      - The slice's sleep current is split by device group (slice_sleep testbench,
-       note "Sleep current of the data path slice"), and the mean cell leakage over
-       30 mismatch samples is 1.02 times the nominal (make standby-mismatch).
+       note "Sleep current of the data path slice"), and the column periphery's
+       buffers are gated in sleep, each stage's off device behind a header or a
+       footer (note "Sleep gating of the column periphery"): 726.9 nA at ff_hot. The
+       mean cell leakage over 30 mismatch samples is 1.02 times the nominal (make
+       standby-mismatch).
      - standby_leakage, and its split in the datasheet.
    * - R28
      - The hold margin was taken with both bitlines grounded, while in sleep they

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from doolatch.measure import MeasureError
+from doolatch.post import report
 from doolatch.readout import supply_from_environment
-from doolatch.waves import WaveError, column, read_wrdata
+from doolatch.waves import column, read_wrdata
 
 ROWS = 16
 # the deck's vssc_sleep
@@ -38,15 +39,7 @@ def figures(folder, vdd):
 
 
 def main():
-    try:
-        vdd = supply_from_environment()
-        values = figures(Path(os.environ["SIGNOFF_DIR"]), vdd)
-    except (MeasureError, WaveError, KeyError) as error:
-        print(f"cellleak: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("cellleak", lambda: figures(Path(os.environ["SIGNOFF_DIR"]), supply_from_environment()))
 
 
 if __name__ == "__main__":

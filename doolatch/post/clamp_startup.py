@@ -6,8 +6,9 @@ import numpy as np
 
 from doolatch.measure import MeasureError
 from doolatch.post.sleep_entry import settled_level
+from doolatch.post import report
 from doolatch.readout import supply_from_environment
-from doolatch.waves import WaveError, column, read_wrdata
+from doolatch.waves import column, read_wrdata
 
 RAMP_START = 0.05
 RAMP_END = 0.95
@@ -62,14 +63,7 @@ def figures(folder, vdd):
 
 
 def main():
-    try:
-        values = figures(Path(os.environ["SIGNOFF_DIR"]), supply_from_environment())
-    except (MeasureError, WaveError, KeyError) as error:
-        print(f"clamp_startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("clamp_startup", lambda: figures(Path(os.environ["SIGNOFF_DIR"]), supply_from_environment()))
 
 
 if __name__ == "__main__":

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from doolatch.measure import MeasureError, crossings
+from doolatch.post import report
 from doolatch.readout import supply_from_environment
-from doolatch.waves import WaveError, column, read_wrdata
+from doolatch.waves import column, read_wrdata
 
 DECK = Path("benches/sleep_pattern.inc")
 ROWS = 16
@@ -108,15 +109,7 @@ def figures(folder, deck, vdd):
 
 
 def main():
-    try:
-        vdd = supply_from_environment()
-        values = figures(Path(os.environ["SIGNOFF_DIR"]), DECK, vdd)
-    except (MeasureError, WaveError, KeyError) as error:
-        print(f"footer: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("footer", lambda: figures(Path(os.environ["SIGNOFF_DIR"]), DECK, supply_from_environment()))
 
 
 if __name__ == "__main__":

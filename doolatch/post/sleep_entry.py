@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from doolatch.measure import MeasureError, crossings
-from doolatch.waves import WaveError, column, read_wrdata
+from doolatch.post import report
+from doolatch.waves import column, read_wrdata
 
 AWAKE_LIMIT = 0.05
 SETTLED_SHARE = 0.1
@@ -67,14 +68,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        values = figures(Path(os.environ["SIGNOFF_DIR"]))
-    except (MeasureError, WaveError, KeyError) as error:
-        print(f"sleep_entry: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("sleep_entry", lambda: figures(Path(os.environ["SIGNOFF_DIR"])))
 
 
 if __name__ == "__main__":

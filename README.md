@@ -1,6 +1,6 @@
 # Doolatch
 
-Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-energy scratchpad in a microcontroller's always-on domain. It holds 64 words of 4 bits in a 16 by 16 array with a 4:1 column mux, and its main figure is the read energy per access at 1.2 V. Bitlines rest at ground and the cell's PMOS act as drivers, a separated flip-flop current-mode sense amplifier reads, and a current-mode write driver writes with a small lift of one data line while the selected column's cell supply is lowered. A sleep mode releases the cells' load sources to a clamped rail for standby. Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, and a SystemVerilog sequencer turns the clock into the access phases. The datasheet is in `doc/datasheet.md`.
+Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-energy scratchpad in a microcontroller's always-on domain. It holds 64 words of 4 bits in a 16 by 16 array with a 4:1 column mux, and its main figure is the read energy per access at 1.2 V. Bitlines rest at ground and the cell's PMOS act as drivers, a separated flip-flop current-mode sense amplifier reads, and a p-type separated flip-flop current-mode write driver writes with a bitline lift under 0.5 V, after the selected column's cell supply, lowered with the column still clamped, has pulled the cell's two nodes together. A sleep mode releases the cells' load sources to a clamped rail and gates the column periphery's buffers for standby. Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, and a SystemVerilog sequencer turns the clock into the access phases. The datasheet is in `doc/datasheet.md`.
 
 ```
             A[5:2]            A[1:0], D[3:0], WEN, CEN, SLEEP, RST_N
@@ -22,34 +22,40 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 46e1f33, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. The figures are the same, value for value, as those of the run of b9558e0 (table below), which the plots were drawn from. `signoff/pending` holds no row of the specification: it lists the CPU budget, the energy split inside the slice and a mismatch run of the sleep clamp, none of them built or met yet.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 7145734, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. `signoff/pending` holds no row of the specification: it lists the CPU budget and the sleep clamp's mismatch run.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|
-| read_access | at most 5 ns | 3.721 ns (ss_cold); tt 3.074, ff_hot 2.825, sf_cold 3.320, fs_hot 3.473 | yes |
-| read_swing | at most 500 mV | 395.9 mV (ff_hot); tt 309.5, ss_cold 225.2, sf_cold 243.6, fs_hot 351.6 | yes |
-| write_flip | at most 10 %, 16 mismatch samples | 4.242 % (ff_hot); tt 3.667, ss_cold 2.696, sf_cold 2.714, fs_hot 4.048 | yes |
-| read_energy | at most 2.5 pJ | 2.187 pJ (tt), 12.5 % of margin | yes |
-| standby_leakage | at most 1000 nA | 979.1 nA (ff_hot, sleep, clock stopped) | yes |
-| read_margin | at least 6, 2 samples | 13.0 (ss_cold); the offset mean is stated beside it in the datasheet | yes |
+| read_access | at most 5 ns | 3.768 ns (ss_cold); tt 3.109, ff_hot 2.859, sf_cold 3.358, fs_hot 3.522 | yes |
+| read_swing | at most 500 mV | 423.2 mV (ff_hot); tt 332.6, ss_cold 241.4, sf_cold 259.9, fs_hot 311.1 | yes |
+| write_flip | at most 10 %, 16 mismatch samples | 8.857 % (fs_hot); tt 7.783, ss_cold 6.082, ff_hot 8.823, sf_cold 5.922 | yes |
+| read_energy | at most 2.5 pJ | 2.154 pJ (tt), 13.9 % of margin | yes |
+| standby_leakage | at most 1000 nA | 726.9 nA (ff_hot, sleep, clock stopped) | yes |
+| read_margin | at least 6, 2 samples | 10.0 (ss_cold); the offset mean is stated beside it in the datasheet | yes |
 | read_snm | at least 120 mV, 30 samples | 209.9 mV (fs_hot) | yes |
 | function_typical | at least 60 words | 60 (tt) | yes |
 | function_corners | at least 16 words | 16 at every corner, with a sleep and wake between the read passes | yes |
-| model_access | at most 15 %, 2 samples | 3.06 % (ss_cold); tt 1.65, ff_hot 1.57, sf_cold 2.29, fs_hot 2.89 (model against the transistor read) | yes |
+| model_access | at most 15 %, 2 samples | 3.69 % (fs_hot); tt 1.60, ss_cold 3.60, ff_hot 1.86, sf_cold 2.01 (model against the transistor read) | yes |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 and 0 (cocotb testbench and Icarus reset test on the RTL) | yes |
-| sequencer_routed | no violation | 0 (the kit's stock flow, 1 GHz) | yes |
-| sequencer_slack_slow | at least 0 ns | +0.042 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | yes |
-| sequencer_slack_fast | at least 0 ns | +0.116 ns (fast Liberty corner, 5 % derate) | yes |
+| sequencer_routed | no violation | 0 (the kit's stock flow, 1 GHz, with a clock tree that the flow script builds) | yes |
+| sequencer_slack_slow | at least 0 ns | +0.016 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | yes |
+| sequencer_slack_fast | at least 0 ns | +0.122 ns (fast Liberty corner, 5 % derate) | yes |
 | slice_read (slice configuration) | at least 8 reads | 8 at every corner, extracted slice | yes |
 | slice_read_cold_high_supply (the project's own row) | at least 8 reads | 8 at ff and fs, 1.32 V, -40 C | yes |
+| write_swing (the project's own row) | at most 500 mV, 16 samples | 459.3 mV (ff_hot); tt 355.5, ss_cold 247.2, sf_cold 264.0, fs_hot 338.9 | yes |
 | decode_rows (the project's own row) | at least 16 rows | 16 at every corner | yes |
-| sleep_clamp_low, sleep_clamp_high (the project's own rows) | 400 to 600 mV | 413.1 mV (sf_cold) to 566.7 mV (ff_hot); tt 484.6, ss_cold 435.0, fs_hot 481.2 | yes |
-| hold_snm (the project's own row) | at least 100 mV, 30 samples | 175.7 mV (fs_hot); tt 250.2, ss_cold 207.1, ff_hot 260.9, sf_cold 198.2 | yes |
-| cell_read_current (the project's own row) | at least 8 uA, 2 samples | 11.28 uA (fs_hot); tt 15.26, ss_cold 11.76, ff_hot 17.93, sf_cold 13.10 | yes |
-| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.074 ns (tt) | no |
-| standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 979.1 nA (ff_hot) | no |
+| sleep_clamp_low, sleep_clamp_high (the project's own rows) | 400 to 600 mV | 462.1 mV (sf_cold) to 574.7 mV (ff_hot); tt 478.1, ss_cold 503.4, fs_hot 479.0 | yes |
+| sleep_entry_peak (the project's own row) | at most 600 mV | 575.7 mV (ff_hot); tt 478.1, ss_cold 503.4, sf_cold 462.1, fs_hot 481.4 | yes |
+| sleep_clamp_phase_margin (the project's own row) | at least 45 degrees | 104.9 (ff_hot); ss_cold 109.3, fs_hot 110.7; 180 at tt and sf_cold, where the loop gain stays under 1 | yes |
+| sleep_clamp_startup (the project's own row) | 400 to 600 mV | 462.1 mV (sf_cold) to 574.7 mV (ff_hot) | yes |
+| hold_snm (the project's own row) | at least 100 mV, 30 samples | 175.6 mV (fs_hot); tt 250.2, ss_cold 207.1, ff_hot 260.8, sf_cold 198.2 | yes |
+| cell_read_current (the project's own row) | at least 8 uA, 2 samples | 11.16 uA (fs_hot); tt 15.15, ss_cold 11.70, ff_hot 17.75, sf_cold 13.03 | yes |
+| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.109 ns (tt) | no |
+| standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 726.9 nA (ff_hot) | no |
 
-The read-path model (`model/`, page "Read-path model") predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 1.4 to 3.1 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-35 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath; under it readpath's read_margin falls to 2.7 at ss_cold, measured once with `signoff sim` outside CI), and a missing via stack on the sense amplifier's source node (the slice's LVS).
+The write is the specification's current-mode write: the selected column's cell supply is pulled down by a charge share with one MIM capacitor a slice while the column is still clamped, and a p-type separated flip-flop write driver then decides the cell with a lift under 0.5 V (note "Current-mode write"). A write takes five cycles. The sleep clamp is a level-shifted diode with one slow node (note "Sleep clamp loop stability"), and the column periphery's buffers are gated in sleep (note "Sleep gating of the column periphery"). The offset mean of the drawn slice moved to about -1 uA at every corner with these changes, and read_margin at ss_cold fell from 13.0 to 10.0; the cause is not traced yet (note "Offset after the write's rebuild").
+
+The read-path model (`model/`, page "Read-path model") predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 0.9 to 3.7 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-23 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath), and a missing via stack on the sense amplifier's source node (the slice's LVS).
 
 ### CPU time
 
@@ -63,29 +69,28 @@ The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100
 | `taskset -c 2-7 /usr/bin/time -v .ci/run` | b9558e0 | 6 | 56.7 min | 265 min | rc 2, FAIL (faults) and PASS |
 | `taskset -c 0,1 /usr/bin/time -v .ci/run` | b9558e0 | 2 | stopped after 62 min | | not finished |
 | `/usr/bin/time -v .ci/run` | 46e1f33 | 8 | 39.9 min | 248 min | rc 0, PASS and PASS |
+| `/usr/bin/time -v .ci/run` | 7145734 | 8 | 35.7 min | 237 min | rc 0, PASS and PASS |
 
-The two runs of b9558e0 went on at the same time, each on its own cores. In the 6-core run every row passed, but the logic fault's patch no longer applied to the changed sequencer RTL, which failed the faults check; the two-core run was stopped after 62 minutes, with the macro testbench done and 33 of the 80 write runs, because it would have ended with the same verdict after more than two hours. The patch was made again in 46e1f33, whose run had the machine to itself. The two-core run of 2d73e5b had the old sleep clamp, whose footer run at ss_cold hung until signoff's time-out of 30 minutes.
-
-No two-core run of the final commit was made. At 248 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 46e1f33 as the sum of the wall times of its runs, each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
+No two-core run of 7145734 was made. At 237 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 7145734 as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|
-| macro | 5 | 87.2 min | 19.6 min (ff_hot) |
-| readpath | 10 | 53.6 min | 6.0 min |
-| write | 80 | 47.0 min | 0.8 min |
-| pattern | 1 (3 segments side by side) | 13.2 min, about 39 CPU minutes | 13.2 min |
-| energy | 1 | 8.1 min | 8.1 min |
-| cells | 10 | 5.1 min | 0.6 min |
-| standby | 1 (12 us of sleep and a wake) | 4.4 min | 4.4 min |
-| footer | 5 | 4.3 min | 1.1 min |
-| seqflow | 1 | 1.4 min | 1.4 min |
-| hold, snm | 150 each | 1.2 and 0.9 min | under 0.1 min |
-| decode | 5 | 0.7 min | 0.2 min |
-| seqbench | 1 | under 0.1 min | |
-| planted faults (cells at 5 corners, decode, seqbench) | | 3.4 min | |
-| slice configuration (DRC, LVS, extraction, 7 slice runs, layout fault) | | under 1 min | |
+| macro | 5 | 78.5 min | 17.8 min |
+| readpath | 10 | 56.9 min | 6.6 min |
+| write | 80 | 40.1 min | 0.6 min |
+| pattern | 1 (3 segments side by side) | 11.4 min, about 34 CPU minutes | 11.4 min |
+| energy | 1 | 8.3 min | 8.3 min |
+| cells | 10 | 5.4 min | 0.6 min |
+| hold | 150 | 5.3 min | 0.1 min |
+| standby | 1 (12 us of sleep and a wake) | 4.3 min | 4.3 min |
+| footer | 5 | 3.8 min | 0.9 min |
+| sleep_entry, clamp_loop, clamp_startup | 5 each | 1.9, 1.4 and 1.1 min | under 0.5 min |
+| seqflow | 1 | 1.6 min | 1.6 min |
+| snm, decode, seqbench | 150, 5, 1 | 0.9, 0.7 and 0.1 min | under 0.2 min |
+| planted faults (cells at 5 corners, decode, seqbench) | | 1.7 min | |
+| slice configuration (DRC, LVS, extraction, 7 slice runs, layout fault) | | under 0.5 min (checks' own times) | |
 
-The macro and pattern decks take trapezoidal steps at a reltol of 2e-3, the write testbench uses KLU, the offset search runs without a reset between its steps and with a 25 ps step cap (note "Cost of the offset search"), and the macro reads its inverse group once (222 ns against 254). Readpath now also holds the model's block runs and its transistor read (about 2 CPU minutes a run), and the model's planted fault is aimed at the cells testbench, about a twentieth of readpath. What is left would change the sequencer's cycle counts (a write of five cycles would take about 9 % off the macro and pattern decks) or what the testbenches cover (note "Simulation time of the whole macro").
+Against the run of 46e1f33, a write of five cycles (the edge that closes a write's column takes the next request) shortened the macro deck from 222 to 205 ns and the pattern's segments by about 8 %, and the write testbench keeps only the 50 cells that an access can disturb and runs 59 ns instead of 67 (47.0 to 40.1 minutes). The clamp's new rows added about 4.4 minutes and the hold testbench's floating bitlines about 4, and readpath took 3 minutes more. What is left would change the sequencer's cycle counts further (a read of three cycles) or what the testbenches cover (note "Simulation time of the whole macro").
 
 ## Use
 
@@ -98,7 +103,7 @@ make check
 
 The sign-off is the `signoff` command, which this project needs on the machine and does not ship. `make check` runs `signoff run signoff/doolatch.toml` (the macro, kind models) and then `signoff run signoff/datapath.toml` (the drawn slice alone, kind analog: DRC, LVS, extraction and its rows), and prints both verdicts. The last line of each run's output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row with its figure and every part not built yet.
 
-The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it and cocotb), Yosys, OpenROAD-flow-scripts with the kit's platform (`$FLOW_HOME`), and Python with numpy, gdstk, klayout, matplotlib and pytest. `make plots` draws the datasheet's plots from the last sign-off run. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`.
+The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it and cocotb), Yosys, OpenROAD-flow-scripts with the kit's platform (`$FLOW_HOME`), and Python with numpy, gdstk, klayout, matplotlib and pytest. `make plots` draws the datasheet's plots from the last sign-off run. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`. Three more targets run studies outside the sign-off, whose figures the notes and the datasheet record: `make slice-split` (the slice's sleep current at ff_hot and its access energy at tt by device group), `make standby-mismatch` (a column's mean cell leakage over 30 mismatch samples against the nominal) and `make clamp-mismatch` (the sleep clamp's level and loop over 30 samples at sf_cold and ff_hot, which fails as it stands on one ff_hot sample with no operating point).
 
 ## Layout of the repository
 

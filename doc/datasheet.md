@@ -38,9 +38,9 @@ A read takes four cycles and a write five, because the edge that closes a write'
 
 ## Sleep
 
-Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on the same edge is served first, and SLEEP raised during an access takes effect at the idle edge after it. From that edge BUSY is high, the footer releases the cell loads' sources (VSSC) to the clamp, every bitline clamp and column select is off, and the sense input loads lose their gate voltage. The clock may then stop at either level. At the first edge that sees SLEEP low the footer and the clamps turn on again, and BUSY stays high for two more edges before the next request is accepted. RST_N in sleep returns the macro to the awake idle state at once. Q keeps the last word read.
+Sleep is entered at an idle edge that sees SLEEP high and CEN low; a request on the same edge is served first, and SLEEP raised during an access takes effect at the idle edge after it. From that edge BUSY is high, the footer releases the cell loads' sources (VSSC) to the clamp, every bitline clamp and column select is off, the sense input loads lose their gate voltage, and the column periphery's buffers are gated. The clock may then stop at either level. At the first edge that sees SLEEP low the footer and the clamps turn on again, and BUSY stays high for two more edges before the next request is accepted. RST_N in sleep returns the macro to the awake idle state at once. Q keeps the last word read.
 
-The sleep rail settles slowly, because the array's leakage alone charges it: at ff_hot it settles at 566.7 mV within the 12 us of the standby testbench, at tt after about 52 us and at ss_cold after about 1 ms, ringing there between 425 and 451 mV (scratch sleep-entry decks, note "Clamp relaxation at sleep entry"). The clamp's bias string of three 0.15/10 um PMOS diodes carries 15 pA at ss_cold and 23 nA at ff_hot. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep (rowdec_check's operating point and the standby testbench, schematic; the first outside the sign-off run, note "Access energy of the row decoder").
+In sleep the footer is off and a clamp holds VSSC: a string of three 0.15/10 um PMOS diodes biases a PMOS diode XH that shifts VSSC down to the gate of the NMOS XK, which sinks the array's leakage, so VSSC is the clamp's only slow node (note "Sleep clamp loop stability"). VSSC settles at 462 to 575 mV over the corners and approaches its level from below at sleep entry, within a few microseconds at ff_hot and up to about 1 ms at ss_cold, because the array's leakage alone charges it. Sleep pays off only for idle periods of some tens of microseconds. In the awake idle state the row decoder's header stays on, so the decoder then draws 890 nA at ff_hot against 98 nA in sleep (rowdec_check's operating point and the standby testbench, schematic; the first outside the sign-off run, note "Access energy of the row decoder").
 
 ## Cell and write
 
@@ -50,41 +50,45 @@ That ratio keeps the read stable but fights the write. A write therefore first b
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 46e1f33 (2026-12-25, 8 cores), which runs both sign-off configurations; the run of b9558e0 the same day, from which the plots are drawn, gave the same figures. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 7145734 (2026-12-25, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read access time, whole macro (ns) | 3.074 | 3.721 | 2.825 | 3.320 | 3.473 | at most 5 |
-| Read access time, model, slower of 2 samples (ns) | 3.047 | 3.655 | 2.792 | 3.281 | 3.386 | |
-| Model against the transistor read of readpath, worse of 2 samples (%) | 1.65 | 3.06 | 1.57 | 2.29 | 2.89 | at most 15 |
-| Peak bitline and data-line swing in a read (mV) | 309.5 | 225.2 | 395.9 | 243.6 | 351.6 | at most 500 |
-| Read energy per access at 1 GHz, whole macro, higher of 24 reads (pJ) | 2.195 | 1.572 | 2.953 | 1.708 | 1.628 | |
-| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 3.667 | 2.696 | 4.242 | 2.714 | 4.048 | at most 10 |
+| Read access time, whole macro (ns) | 3.109 | 3.768 | 2.859 | 3.358 | 3.522 | at most 5 |
+| Read access time, model, slower of 2 samples (ns) | 3.080 | 3.703 | 2.825 | 3.312 | 3.428 | |
+| Model against the transistor read of readpath, worse of 2 samples (%) | 1.60 | 3.60 | 1.86 | 2.01 | 3.69 | at most 15 |
+| Peak bitline and data-line swing in a read (mV) | 332.6 | 241.4 | 423.2 | 259.9 | 311.1 | at most 500 |
+| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.139 | 1.544 | 2.861 | 1.670 | 1.614 | |
+| Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 7.783 | 6.082 | 8.823 | 5.922 | 8.857 | at most 10 |
+| Write swing, data lines and written bitline, worst of 16 samples (mV) | 355.5 | 247.2 | 459.3 | 264.0 | 338.9 | at most 500 (own row) |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
-| Read margin ratio, lower of 2 samples | 23.0 | 13.0 | 30.7 | 16.4 | 16.9 | at least 6 |
-| Worst cell read current, 2 samples (uA) | 15.26 | 11.76 | 17.93 | 13.10 | 11.28 | at least 8 (own row) |
-| Read-failure rate per bit-read, model, analytic, higher of 2 samples | 10^-95.6 | 10^-35.2 | 10^-146.1 | 10^-56.3 | 10^-61.5 | |
+| Read margin ratio, lower of 2 samples | 28.6 | 10.0 | 33.7 | 21.3 | 19.8 | at least 6 |
+| Worst cell read current, 2 samples (uA) | 15.15 | 11.70 | 17.75 | 13.03 | 11.16 | at least 8 (own row) |
+| Read-failure rate per bit-read, model, analytic, higher of 2 samples | 10^-112.1 | 10^-23.1 | 10^-148.5 | 10^-73.7 | 10^-66.8 | |
 | Words right, whole macro, with a sleep and wake between the read passes (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
 | Words right, drawn slice alone (of 8) | 8 | 8 | 8 | 8 | 8 | at least 8 |
-| Sleep clamp level VSSC, footer testbench (mV) | 484.6 | 435.0 | 566.7 | 413.1 | 481.2 | 400 to 600 |
-| Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.326 | 0.461 | 0.307 | 0.384 | 0.414 | |
-| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.092 | 0.865 | 1.594 | 0.812 | 0.915 | |
-| Hold SNM in sleep, load sources at 600 mV, worst of 30 samples (mV) | 250.2 | 207.1 | 260.9 | 198.2 | 175.7 | at least 100 |
+| Sleep clamp level VSSC, footer testbench (mV) | 478.1 | 503.4 | 574.7 | 462.1 | 479.0 | 400 to 600 (own rows) |
+| Highest VSSC after sleep entry from the awake state (mV) | 478.1 | 503.4 | 575.7 | 462.1 | 481.4 | at most 600 (own row) |
+| Phase margin of the clamp's loop (degrees; 180 where its gain stays under 1) | 180 | 109.3 | 104.9 | 180 | 110.7 | at least 45 (own row) |
+| VSSC after a supply ramp in sleep (mV) | 478.1 | 503.4 | 574.7 | 462.1 | 479.0 | 400 to 600 (own row) |
+| Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.323 | 0.522 | 0.311 | 0.421 | 0.412 | |
+| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.305 | 1.002 | 1.920 | 0.967 | 1.080 | |
+| Hold SNM in sleep, load sources at 600 mV, bitlines floating, worst of 30 samples (mV) | 250.2 | 207.1 | 260.8 | 198.2 | 175.6 | at least 100 (own row) |
 
 | Characteristic | Value | Condition | Limit |
 |---|---|---|---|
-| Read energy per 4-bit access from VDDA | 2.187 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
-| Write energy per 4-bit access from VDDA, assist included | 3.786 pJ | tt, six cycles at 1 GHz, sequencer excluded | |
-| Standby leakage, sleep, clock stopped | 979.1 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
+| Read energy per 4-bit access from VDDA | 2.154 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Write energy per 4-bit access from VDDA, assist included | 3.341 pJ | tt, five cycles at 1 GHz and an idle edge, sequencer excluded | |
+| Standby leakage, sleep, clock stopped | 726.9 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
 | Words right, whole pattern (of 60) | 60 | tt | at least 60 |
 | Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
-| Slice area | 930.09 um2 | | |
-| Sequencer routing violations, stock flow at 1 GHz | 0 | scripts/seqflow.py | none |
-| Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | +0.042 ns | scripts/seqflow.py | at least 0 |
-| Sequencer worst slack, fast Liberty corner, 5 % derate | +0.116 ns | scripts/seqflow.py | at least 0 |
+| Slice area | 843.75 um2 | | |
+| Sequencer routing violations, stock flow at 1 GHz | 0 | scripts/seqflow.py, clock tree built by the script | none |
+| Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | +0.016 ns | scripts/seqflow.py | at least 0 |
+| Sequencer worst slack, fast Liberty corner, 5 % derate | +0.122 ns | scripts/seqflow.py | at least 0 |
 | Sequencer checks failed, cocotb testbench; outputs unknown after reset | 0; 0 | RTL in Icarus | 0; 0 |
 
-The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. The plots in this datasheet are drawn from the run of b9558e0 by `scripts/plots.py` (`make plots`).
+The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. A read captured on the edge that closes a write also carries the write's close and is left out. The plots in this datasheet are drawn by `scripts/plots.py` (`make plots`) from the run of b9558e0, before the current-mode write and the clamp's redesign, so they show the older write.
 
 ![read access time with the model, read energy and read margin ratio by corner](img/corners.png)
 
@@ -92,17 +96,30 @@ The read access at tt misses the 3 ns stretch goal, and the standby leakage miss
 
 ## Energy
 
-From the energy testbench at tt (1.2 V, 27 C), in which each block of the core draws from its own VDDA source and the cells draw through 0 V sources between the slices' column-supply headers and the array. A read is taken over its 50 ns window at 20 MHz and a write over its six cycles at 1 GHz; the figures are those of the higher of two reads and of three writes. The sequencer's supply VDDD is not included.
+From the energy testbench at tt (1.2 V, 27 C), in which each block of the core draws from its own VDDA source and the cells draw through 0 V sources between the slices' column-supply headers and the array. A read is taken over its 50 ns window at 20 MHz and a write over its five cycles and the idle edge after it at 1 GHz; the figures are those of the higher of two reads and of three writes. The sequencer's supply VDDD is not included.
 
 | Block | Read (pJ) | Write (pJ) |
 |---|---|---|
-| Cells, through the column supplies | 0.714 | 0.867 |
-| Row decoder and wordline | 0.616 | 0.613 |
-| Four slices: column clamps and headers, sense amplifiers, write drivers and the assist | 0.857 | 2.307 |
+| Cells, through the column supplies | 0.714 | 0.912 |
+| Row decoder and wordline | 0.617 | 0.618 |
+| Four slices: column periphery, sense amplifiers, write drivers and the assist | 0.823 | 1.810 |
 | Footer and clamp | 0.000 | 0.000 |
-| Total | 2.187 | 3.786 |
+| Total | 2.154 | 3.341 |
 
-The slice is one extracted netlist with one supply, so its share is not split between the column circuits, the sense amplifier and the write driver. The write's slice share holds the assist, the recharge of the column supply when WA falls, and the write driver's lift of the data line. The awake idle current late in the read windows is 219.7 nA at tt.
+The voltage-mode write of the earlier build took 3.786 pJ, of which the slices took 2.307 pJ (run of 46e1f33). The slice is one extracted netlist with one supply, so its share is split on the schematic slice by the slice_energy testbench (`make slice-split`, run at tt on commit 7145734 outside the sign-off), one slice, one write and one read of the same cell:
+
+| Sub-block and group | Read (pJ) | Write (pJ) |
+|---|---|---|
+| Column periphery | 0.044 | 0.214 |
+| of which share devices and capacitor reset | 0.000 | 0.143 |
+| of which assist logic, WA buffer, CSEL and EQ buffers | 0.040 | 0.066 |
+| Sense amplifier | 0.174 | -0.010 |
+| of which SAE buffer, precharge, flip-flop, Q driver | 0.147 | 0.000 |
+| Write driver | 0.013 | 0.148 |
+| of which current branches | 0.007 | 0.150 |
+| Slice | 0.231 | 0.353 |
+
+The write driver takes 0.148 pJ of a slice's write and the assist's share devices 0.143 pJ. The column supply's recharge after the assist is drawn through the header into the cells, so it appears in the cells' share (0.912 pJ for the four slices' columns in the energy testbench). The sense amplifier's negative share in the write is charge that the data lines' lift couples back through the input loads' gates. The awake idle current late in the read windows is 224.5 nA at tt.
 
 ## Read path
 
@@ -110,16 +127,16 @@ The sense input levels are taken from a transistor read of one column through th
 
 | Figure, lower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Read bitline level just before SAE, higher (mV) | 107.3 | 72.3 | 140.1 | 81.1 | 94.5 |
-| Worst cell differential current of 256 cells, both states (uA) | 15.26 | 11.76 | 17.93 | 13.10 | 11.28 |
-| Cell current spread, sigma of 512 values, higher (uA) | 0.446 | 0.415 | 0.462 | 0.444 | 0.320 |
-| Offset sigma, 32 copies of the extracted slice, higher (uA) | 0.664 | 0.905 | 0.585 | 0.801 | 0.669 |
-| Offset mean, 32 copies, larger in size (uA) | +0.156 | -0.813 | +0.273 | +0.086 | -0.109 |
-| Sense stack headroom at regeneration, lower (mV) | 610.6 | 508.0 | 717.5 | 521.5 | 561.5 |
+| Read bitline level just before SAE, higher (mV) | 110.7 | 74.4 | 145.1 | 83.3 | 99.1 |
+| Worst cell differential current of 256 cells, both states (uA) | 15.15 | 11.70 | 17.75 | 13.03 | 11.16 |
+| Cell current spread, sigma of 512 values, higher (uA) | 0.443 | 0.413 | 0.458 | 0.442 | 0.317 |
+| Offset sigma, 32 copies of the extracted slice, higher (uA) | 0.534 | 1.170 | 0.527 | 0.612 | 0.562 |
+| Offset mean, 32 copies, larger in size (uA) | -1.094 | -1.211 | -1.375 | -1.008 | -1.250 |
+| Sense stack headroom at regeneration, lower (mV) | 603.2 | 504.5 | 708.8 | 517.8 | 553.9 |
 
-The headroom is taken on the schematic slice, whose device thresholds can be probed; at 1.08 V it is 508.0 mV at ss_cold, 521.5 mV at sf_cold and 561.5 mV at fs_hot. The margin ratio divides the worst cell current by the offset sigma alone, as the specification defines it.
+The headroom is taken on the schematic slice, whose device thresholds can be probed; at 1.08 V it is 504.5 mV at ss_cold, 517.8 mV at sf_cold and 553.9 mV at fs_hot. The margin ratio divides the worst cell current by the offset sigma alone, as the specification defines it.
 
-The offset mean beside it has two parts. The drawn slice first gave -1.3 to -2.3 uA at every corner, because latch node B had less drain diffusion than A in the common-centroid rows; both nodes now sit on two end strips, and the source tracks run beside their own data lines (note "Offset asymmetry of the drawn slice"). What remains at ss_cold, -0.70 and -0.81 uA in the two samples, comes from the offset search: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1 (note "Cost of the offset search"). With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
+The offset mean beside it is -0.76 to -1.38 uA at every corner in this run, against -0.81 to +0.27 uA before the current-mode write was drawn into the slice (run of 46e1f33), and the offset sigma at ss_cold rose from 0.905 to 1.170 uA, which takes the margin ratio there from 13.0 to 10.0. The cause has not been traced (note "Offset after the write's rebuild"). Part of the ss_cold figure comes from the offset search itself: near its threshold a copy has not resolved 1.9 ns after SAE, the output latch then keeps the state that the operating point gave it (Q high), and such a read counts as a 1 (note "Cost of the offset search"). With the mean added to the worst cell current, the margin at ss_cold shrinks by about one sigma.
 
 ### Model
 
@@ -127,17 +144,17 @@ The read-path model (page "Read-path model") takes its parameters from block run
 
 | Figure, slower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| CLK to SAE, synthesised sequencer at transistor level (ps) | 326.8 | 493.3 | 231.5 | 394.6 | 416.0 |
-| SAE buffer (ps) | 106.7 | 172.6 | 74.4 | 132.2 | 138.8 |
-| Latch time constant of the fit (ps) | 134.4 | 233.9 | 121.3 | 159.5 | 175.1 |
-| SR latch, Q rising / falling (ps) | 101 / 181 | 161 / 293 | 74 / 126 | 139 / 229 | 129 / 241 |
-| Q driver, Q rising / falling (ps) | 59 / 75 | 94 / 129 | 42 / 49 | 71 / 101 | 82 / 91 |
-| Noise of the sense input, estimate from .noise (nA rms) | 56.1 | 60.8 | 52.3 | 62.8 | 43.5 |
-| Read-failure rate per bit-read, analytic (log10) | -95.6 | -35.2 | -146.1 | -56.3 | -61.5 |
-| Access time of the compared read, model (ns) | 3.047 | 3.655 | 2.792 | 3.281 | 3.386 |
-| Access time of the compared read, transistors (ns) | 3.093 | 3.761 | 2.833 | 3.353 | 3.478 |
+| CLK to SAE, synthesised sequencer at transistor level (ps) | 333.7 | 511.3 | 237.0 | 400.4 | 423.0 |
+| SAE buffer (ps) | 107.2 | 173.0 | 75.1 | 132.3 | 139.4 |
+| Latch time constant of the fit (ps) | 135.1 | 234.5 | 120.0 | 157.3 | 177.4 |
+| SR latch, Q rising / falling (ps) | 102 / 182 | 161 / 293 | 75 / 128 | 141 / 228 | 130 / 243 |
+| Q driver, Q rising / falling (ps) | 61 / 74 | 96 / 128 | 44 / 49 | 72 / 101 | 85 / 91 |
+| Noise of the sense input, estimate from .noise (nA rms) | 59.8 | 64.9 | 55.7 | 67.0 | 46.5 |
+| Read-failure rate per bit-read, analytic (log10) | -112.1 | -23.1 | -148.5 | -73.7 | -66.8 |
+| Access time of the compared read, model (ns) | 3.080 | 3.703 | 2.825 | 3.312 | 3.428 |
+| Access time of the compared read, transistors (ns) | 3.120 | 3.818 | 2.871 | 3.366 | 3.546 |
 
-The model is 1.4 to 3.1 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
+The model is 0.9 to 3.7 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
 
 A read at tt from the whole-macro testbench, with the clock, one column's bitlines, its slice's data lines and Q, is shown below with the read butterfly of the sample of lowest read SNM.
 
@@ -147,18 +164,24 @@ A read at tt from the whole-macro testbench, with the clock, one column's bitlin
 
 ## Write
 
-From the write testbench (four columns of 16 cells, row decoder, one extracted slice and the footer, 16 mismatch samples a corner, every written cell starting from the state opposite to its data). The lift is the highest level of a data line and of the written column's bitlines in a write. Every written cell crossed 0.84 to 1.30 ns before WA fell (write testbench logs), and the 60 cells that were not written kept their data in every sample.
+From the write testbench (every cell that an access can disturb in four columns of 16, 50 cells, with the loads of the other 14 as capacitors; row decoder, one extracted slice and the footer; 16 mismatch samples a corner; every written cell starting from the state opposite to its data). The swing is the highest level of a data line and of the written column's bitlines from the capture of a write to the capture of the next. abs(Q - QB) is taken at the end of the clamped step (edge 2), and the crossing where the new high node passes the new low node. Every write flipped its cell, the 46 simulated cells that were not written kept their data, and the four read-backs were right in every sample.
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| Figure, worst of 16 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Data-line lift in a write, highest (mV) | 1017.5 | 810.0 | 1193.3 | 902.8 | 915.7 |
-| Bitline lift in a write, highest (mV) | 1060.6 | 864.7 | 1237.6 | 965.7 | 952.2 |
-| Lowest VDDC during the assist (mV) | 840.9 | 779.0 | 893.7 | 780.4 | 747.4 |
-| VDDC below VDDA at the wordline fall, worst (mV) | 5.54 | 4.95 | 6.37 | 3.90 | 7.49 |
+| Written bitline, highest (mV) | 355.5 | 247.2 | 459.3 | 264.0 | 338.9 |
+| Data line, highest (mV) | 346.4 | 237.5 | 451.3 | 253.1 | 331.0 |
+| Lowest VDDC during the assist (mV) | 234.5 | 145.3 | 317.0 | 176.2 | 215.0 |
+| abs(Q - QB) at the end of the clamped step, largest (mV) | 38.8 | 413.9 | 120.6 | 93.8 | 263.4 |
+| VDDC below VDDA at the wordline fall, worst (mV) | 8.23 | 8.09 | 8.67 | 6.01 | 11.37 |
+| Rail gap at the wordline fall (%) | 7.78 | 6.08 | 8.82 | 5.92 | 8.86 |
+
+At ss_cold and fs_hot the wordline reaches the cell late in the clamped step, so the nodes meet only as the clamp opens, 0.1 to 0.2 ns after edge 2; no write failed. The rail gap is near 9 % at ff_hot and fs_hot, because the lift is still on the bitline when the wordline falls and the new 1 node droops under the access current (note "Rail gap of the small-swing write"). A write cut short by RST_N was run at tt, ss_cold and ff_hot: every cell ended at a rail (note "Write interrupted by reset").
+
+The plot below is from the run of b9558e0 and shows the earlier voltage-mode write.
 
 ![write at the corner of the highest rail gap](img/write.png)
 
-The write energy with the assist is in the section Energy.
+The write energy is in the section Energy.
 
 ## Sleep current
 
@@ -166,22 +189,28 @@ From the standby testbench at ff_hot, 1.32 V, 85 C, each block's current from it
 
 | Block | Current (nA) |
 |---|---|
-| Array (through the 16 column supplies) | 335.6 |
+| Array (through the 16 column supplies) | 330.0 |
 | Row decoder | 98.1 |
 | Footer and clamp | 31.5 |
-| Slice 0 / 1 / 2 / 3 | 131.3 / 125.7 / 131.3 / 125.7 |
-| Total | 979.1 |
+| Slice 0 / 1 / 2 / 3 | 69.7 / 64.0 / 69.7 / 64.0 |
+| Total | 726.9 |
 
-The same testbench then starts the clock again with SLEEP low. BUSY falls 2.23 ns after the wake edge, so the third edge after it takes a request, and VSSC is under 50 mV 0.57 ns after the wake edge. Entry, over the three cycles from the edge that enters sleep, takes 0.444 pJ from VDDA, and exit, over the three wake cycles after 12 us of sleep, takes 2.439 pJ, most of it to recharge what leaked off the internal rails. A short sleep costs less: a sleep of four cycles with its entry and wake takes 0.81 to 1.59 pJ in the macro testbench (table above).
+In sleep the column periphery's buffers are gated: every buffer stage whose device is off in sleep has that device behind an 8/0.13 um PMOS header or a 3/0.13 um NMOS footer, so each output keeps its sleep level, and the share capacitor's reset is held off. The slice_sleep testbench (`make slice-split`, schematic slice at ff_hot, run on commit 7145734 outside the sign-off) splits a slice's 65.6 nA into the sense amplifier 34.1 nA (SAE buffer 8.8, latch 6.4, isolation 6.3, Q driver 5.0, precharge 4.4, SLEEP_N buffer 3.1), the column periphery 19.6 nA and the write driver 12.0 nA. Before the gating a slice drew 129.3 nA (note "Sleep gating of the column periphery"). A column of 16 cells at ff_hot leaks 19.37 nA without mismatch and 19.75 nA on average over 30 samples (`make standby-mismatch`), so the array's share is about 2 % higher over mismatch than the figure above.
+
+The same testbench then starts the clock again with SLEEP low. BUSY falls 2.23 ns after the wake edge, so the third edge after it takes a request, and VSSC is under 50 mV 0.65 ns after the wake edge. Entry, over the three cycles from the edge that enters sleep, takes 0.526 pJ from VDDA, and exit, over the three wake cycles after 12 us of sleep, takes 2.676 pJ, most of it to recharge what leaked off the internal rails. A short sleep costs less: a sleep of four cycles with its entry and wake takes 0.97 to 1.92 pJ in the macro testbench (table above).
 
 ## Layout
 
-The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 930.09 um2 (15.2 x 61.19 um). The four columns' clamps, pass gates and column-supply headers sit at the cell column pitch of 3.8 um, and the sense amplifier's input pair, loads and cross-coupled PMOS are drawn common-centroid with dummies. It is clean in the kit's DRC and LVS through the sign-off, and `layout/rules.py` measures the kit's rules LU.b and wide-metal spacing on it in the unit tests.
+The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843.75 um2 (15.2 um wide). The four columns' clamps, pass gates and column-supply headers sit at the cell column pitch of 3.8 um, the sense amplifier's input pair, loads and cross-coupled PMOS are drawn common-centroid with dummies, and the assist's 14 x 14 um MIM capacitor lies over the slice between Metal5 and TopMetal1. It is clean in the kit's DRC and LVS through the sign-off, and `layout/rules.py` measures the kit's rules LU.b and wide-metal spacing on it in the unit tests. The picture is that of the earlier slice.
 
 ![data path slice](img/datapath_layout.png)
 
 ## Limitations
 
-- The sleep clamp holds VSSC at 413 mV at sf_cold, 13 mV above the window's floor, and no mismatch run of the clamp has been made. On sleep entry at ss_cold VSSC charges on the array's leakage alone and settles only after about 1 ms, ringing between 425 and 451 mV (note "Clamp relaxation at sleep entry").
-- The sequencer meets 1 GHz at the slow Liberty corner with 42 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). The transistor-level netlist that the macro testbenches simulate keeps the RTL's single clock buffer, not the routed tree. No Liberty of the kit covers ss at -40 C, where the macro testbench is the only check of the sequencer's timing.
+- The sleep clamp's mismatch run (`make clamp-mismatch`, outside CI) gave 453.9 to 468.8 mV at sf_cold over 30 samples and 566.8 to 586.0 mV at ff_hot over 29; the thirtieth ff_hot sample finds no direct operating point in the clamp loop testbench, so that target fails as it stands. On sleep entry at the cold corners VSSC charges on the array's leakage alone and takes up to about 1 ms to reach its level, which it approaches from below (sleep_entry testbench).
+- A broken bias string of the clamp (one of its diodes removed) still leaves VSSC inside the 400 to 600 mV window, so no row catches that fault.
+- The write's rail gap is 8.8 to 8.9 % at ff_hot and fs_hot, against 10 % allowed.
+- The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
+- The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
+- The sequencer meets 1 GHz at the slow Liberty corner with 16 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). The transistor-level netlist that the macro testbenches simulate keeps the RTL's single clock buffer, not the routed tree. No Liberty of the kit covers ss at -40 C, where the macro testbench and a hand run of the sequencer check at ss_cold (note "Write of five cycles") are the checks of the sequencer's timing.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

@@ -70,8 +70,9 @@ The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100
 | `taskset -c 0,1 /usr/bin/time -v .ci/run` | b9558e0 | 2 | stopped after 62 min | | not finished |
 | `/usr/bin/time -v .ci/run` | 46e1f33 | 8 | 39.9 min | 248 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 7145734 | 8 | 35.7 min | 237 min | rc 0, PASS and PASS |
+| `/usr/bin/time -v .ci/run` | ef31395 | 8 | 36.5 min | 239 min | rc 0, PASS and PASS |
 
-No two-core run of 7145734 was made. At 237 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 7145734 as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
+The run of ef31395, which changes only documents, the pending list and the post scripts' shared printing, gave the same figures value for value. No two-core run of either commit was made. At 237 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 7145734 as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|

@@ -1,19 +1,17 @@
 import argparse
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from doolatch import readpath
 from doolatch.measure import MeasureError, charge
 from doolatch.readout import load_schedule, signoff_environment, supply_from_environment
 from doolatch.standby import mean_over, settled
 from doolatch.waves import WaveError, column, read_wrdata
 
-KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # the standby testbench's stored data; the slice takes the first four columns
 STORED = "benches/stimulus/array_ic_standby.inc"
 
@@ -468,18 +466,10 @@ def energy_figures(waves, splits, vdd, schedule):
 
 
 def run_ngspice(deck_text, folder, name):
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck_text)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPICEINIT
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
-    return log
+    try:
+        return readpath.run_ngspice(deck_text, Path(folder), name)
+    except readpath.ReadpathError as error:
+        raise MeasureError(str(error)) from error
 
 
 def sleep_figures(waves, splits, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):

@@ -110,5 +110,5 @@ XAS3 VDDC3 assist3 share VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68
 * share capacitor, one a slice: one column of a slice is written at a time
 XAR share war reset VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ resets the capacitor to ground while WA is low and the slice is awake; 3 um takes it from the supply under 50 mV 1.4 ns after SLEEP_N at ss_cold
 XAW reset awake VSS VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ lets the capacitor float up in sleep, where the off share switches leak 17.6 nA into it; on SLEEP_N itself its gate slowed that line's rise from 96 to 309 ps in the macro
-XAC share VSS cap_cmim w=14u l=14u $ mim, keeps its value at low bias: 296 fF against about 104 fF of column supply takes VDDC to 0.17 to 0.37 V over the corners, set at ff_hot
+XAC share VSS cap_cmim w=14u l=14u $ mim, keeps its value at low bias: 296 fF against about 104 fF of column supply takes VDDC to 0.15 to 0.33 V over the corners and samples (write testbench), set at ff_hot
 .ends doolatch_colmux

@@ -8,7 +8,7 @@ XBN2 awake sleepb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XBP2 awake sleepb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ charges the 20 um footer gate in about 0.1 ns at ss_cold
 
 * footer
-XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV (not simulated); wake 0.46 ns at ss_cold in the footer testbench; minimum length, since a longer nmos leaks more in sleep
+XF VSSC awake VSS VSS sg13_lv_nmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ about 100 ohm at ss_cold by hand, so a write's load current should move VSSC by a few mV (not simulated); wake 0.52 ns at ss_cold in the footer testbench; minimum length, since a longer nmos leaks more in sleep
 
 * Bias string. Three pmos diodes, each in its own well, and the nmos mirror diode XC2 share VDD,
 * so each pmos sits near a third of VDD less XC2's 0.04 to 0.18 V. That deep the string still

@@ -104,7 +104,7 @@ make check
 
 The sign-off is the `signoff` command, which this project needs on the machine and does not ship. `make check` runs `signoff run signoff/doolatch.toml` (the macro, kind models) and then `signoff run signoff/datapath.toml` (the drawn slice alone, kind analog: DRC, LVS, extraction and its rows), and prints both verdicts. The last line of each run's output decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every unmet row with its figure and every part not built yet.
 
-The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it and cocotb), Yosys, OpenROAD-flow-scripts with the kit's platform (`$FLOW_HOME`), and Python with numpy, gdstk, klayout, matplotlib and pytest. `make plots` draws the datasheet's plots from the last sign-off run. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`. Three more targets run studies outside the sign-off, whose figures the notes and the datasheet record: `make slice-split` (the slice's sleep current at ff_hot and its access energy at tt by device group), `make standby-mismatch` (a column's mean cell leakage over 30 mismatch samples against the nominal) and `make clamp-mismatch` (the sleep clamp's level and loop over 30 samples at sf_cold and ff_hot, which fails as it stands on one ff_hot sample with no operating point).
+The flow uses ngspice with the kit's compiled models, Icarus Verilog (including ngspice's `d_cosim` bridge to it and cocotb), Yosys, OpenROAD-flow-scripts with the kit's platform (`$FLOW_HOME`), and Python with numpy, gdstk, klayout, matplotlib and pytest. `make plots` draws the datasheet's plots from the last sign-off run. The runs at the crossings of supply, temperature and process outside the corners are made by `make crossings` and kept in `doc/crossings.md`. That document was last made before the current-mode write, the clamp's redesign and the sleep gating, so its slice, footer and write figures are those of the earlier circuits; the clamp alone was rerun at the six crossings by its loop testbench (note "Sleep clamp loop stability"). Three more targets run studies outside the sign-off, whose figures the notes and the datasheet record: `make slice-split` (the slice's sleep current at ff_hot and its access energy at tt by device group), `make standby-mismatch` (a column's mean cell leakage over 30 mismatch samples against the nominal) and `make clamp-mismatch` (the sleep clamp's level and loop over 30 samples at sf_cold and ff_hot, which fails as it stands on one ff_hot sample with no operating point).
 
 ## Layout of the repository
 

@@ -307,3 +307,10 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
        entry edge. The redesigned clamp has no node that must slew at entry. The
        hold margin is taken with the sleep rail at 600 mV, the limit of the peak.
      - sleep_entry_peak (at most 600 mV, every corner) and hold_snm.
+   * - R45
+     - With wire load at ss_cold, column selects were lost: CEN reached the select
+       register through a NAND and a mux.
+     - serious
+     - Decoded start register without CEN's mux, shorter idle and sleep terms, wire
+       load on every net.
+     - sequencer_select_wire, sequencer_edges_wire.

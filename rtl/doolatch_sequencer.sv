@@ -42,8 +42,14 @@ module doolatch_sequencer #(
   logic gated_clock;
   logic capture_clock;
 
-  // clock root
-  doolatch_tree_buffer clock_buffer (.in(clk), .out(clock));
+  // clock tree
+  // A root and a leaf buffer, the depth of the tree that the flow builds for
+  // the layout (a root and leaves, flow/seqflow/clock_tree.tcl), which removes
+  // both and puts its own in their place. The clock gate hangs on the root, as
+  // in that tree.
+  logic clock_root;
+  doolatch_tree_buffer #(.DRIVE(16)) clock_root_buffer (.in(clk), .out(clock_root));
+  doolatch_tree_buffer #(.DRIVE(16)) clock_leaf_buffer (.in(clock_root), .out(clock));
 
   // reset synchroniser
   logic [1:0] reset_sync;
@@ -61,6 +67,15 @@ module doolatch_sequencer #(
   // place per edge, so the chain also records WEN for the whole access. The
   // token vectors put the request of the capture edge in front of each chain.
   // SLEEP is looked at only on an idle edge, and a request on that edge wins.
+  // CEN, SLEEP and A arrive half a cycle before the edge that samples them.
+  // The idle term takes CEN and SLEEP through no_request, and the sleep terms
+  // through one OAI whose other inputs are registers. The access's end
+  // tokens, which leave their registers late at ss and -40 C, join the idle
+  // term at its last gate.
+  // The EQ outputs take the sleep term from two copies of their own,
+  // clamp_awake, each built from held, a copy of BUSY's state read at a
+  // register's inverted output, so that each term drives two EQ bits and the
+  // term that sets the sleep state keeps its fan-out at two.
   // A write turns idle one edge before its end, so that the edge that closes
   // its column also takes the next request. The wake token joins the write
   // chain WAKE_CYCLES places before that, past every set term, so that it only
@@ -82,17 +97,29 @@ module doolatch_sequencer #(
   logic                 wake;
   logic                 idle_next;
   logic                 asleep_next;
-  (* keep *) logic      enter_n;
-  (* keep *) logic      stay_n;
+  logic [1:0]           held;
+  logic [1:0]           held_q;
+  (* keep *) logic      enter_ready;
+  (* keep *) logic      awake_next;
+  (* keep *) logic [1:0] clamp_enter;
+  (* keep *) logic [1:0] clamp_awake;
+  (* keep *) logic      no_request;
+  (* keep *) logic      idle_stay;
+  (* keep *) logic      idle_end;
 
   assign accept      = ready & cen;
   assign read_token  = {read_phase, accept & ~wen};
   assign write_token = {write_phase, accept & wen};
-  assign enter_n     = ~(ready & sleep & ~cen);
-  assign stay_n      = ~(asleep & sleep);
-  assign asleep_next = ~(enter_n & stay_n);
+  assign enter_ready = ready & ~cen;
+  assign awake_next  = ~(sleep & (asleep | enter_ready));
+  assign clamp_enter = ~(held | {2{cen}});
+  assign clamp_awake = ~({2{sleep}} & ({2{asleep}} | clamp_enter));
+  assign asleep_next = ~awake_next;
   assign wake        = asleep & ~sleep;
-  assign idle_next   = (idle & ~(ready & (cen | sleep))) | read_phase[READ_END-1] | write_phase[WRITE_END-2];
+  assign no_request  = ~(cen | sleep);
+  assign idle_stay   = idle & (~ready | no_request);
+  assign idle_end    = read_phase[READ_END-1] | write_phase[WRITE_END-2];
+  assign idle_next   = idle_stay | idle_end;
 
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -113,9 +140,15 @@ module doolatch_sequencer #(
       write_phase <= write_token[WRITE_END-1:0] | (WRITE_END'(wake) << WAKE_ENTRY);
     end
 
+  // two copies of BUSY's state for the EQ outputs' sleep terms, two EQ bits each
+  for (genvar copy = 0; copy < 2; copy++) begin : held_copy
+    doolatch_inverted_register held_register (.clock(clock), .reset_n(reset_n), .d(idle_next),
+                                              .q(held_q[copy]), .q_n(held[copy]));
+  end
+
   // capture bank
   // The bank is clocked only on an accepted request, so it needs no hold mux.
-  doolatch_clock_gate capture_gate (.clock(clock), .enable(accept), .gated_clock(gated_clock));
+  doolatch_clock_gate capture_gate (.clock(clock_root), .enable(accept), .gated_clock(gated_clock));
   doolatch_tree_buffer capture_buffer (.in(gated_clock), .out(capture_clock));
 
   always_ff @(posedge capture_clock or negedge reset_n)
@@ -128,22 +161,37 @@ module doolatch_sequencer #(
     end
 
   // column select
-  // The select sets the column window one edge after the capture, and the
-  // gated clock reaches the bank too late for that edge at the slow corner.
-  // It is therefore held on the main clock, with its hold mux on the
-  // half-cycle path from CEN. The mux takes its enable from a copy of ready,
-  // so that the accept net keeps its fan-out. The select is stored decoded to
-  // keep the fan-out of each bit at two.
-  logic [3:0] select;
-  logic       select_load;
+  // The column window opens one edge after the capture, and the gated clock
+  // reaches the bank too late for that edge at the slow corner, so the select
+  // is registered on the main clock. With one setup cycle the window's start
+  // register is decoded: each bit takes the request and its column on the
+  // capture edge, through a NAND of CEN with a copy of ready and a gate of
+  // A[1:0], joined by one NOR, and the column copy holds the select from
+  // there. A longer setup keeps the decoded select in a register with a hold
+  // mux enabled by that copy of ready, which is set a whole cycle ahead.
+  (* keep *) logic       select_accept_n;
+  (* keep *) logic [3:0] column_address_n;
+  logic [3:0] column_start_next;
 
-  assign select_load = select_ready & cen;
+  assign select_accept_n = ~(select_ready & cen);
 
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n)
-      select <= '0;
-    else if (select_load)
-      select <= 4'b0001 << a[1:0];
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : column_decode
+    assign column_address_n[bit_index] = a[1:0] != 2'(bit_index);
+  end
+
+  if (SETUP_CYCLES == 1) begin : start_decoded
+    assign column_start_next = ~({4{select_accept_n}} | column_address_n);
+  end else begin : start_held
+    logic [3:0] select;
+
+    always_ff @(posedge clock or negedge reset_n)
+      if (!reset_n)
+        select <= '0;
+      else if (select_ready)
+        select <= ~column_address_n;
+
+    assign column_start_next = {4{read_token[SETUP_CYCLES-1] | write_token[SETUP_CYCLES-1]}} & select;
+  end
 
   // output windows
   // Each windowed output is set by the phase token one edge before its
@@ -163,7 +211,8 @@ module doolatch_sequencer #(
   (* keep *) logic [3:0] column_off;
   logic       clamp_hold;
   logic       wordline_close;
-  logic       column_start, column_keep;
+  logic [3:0] column_start;
+  logic       column_keep;
   logic       wordline_copy, sense_copy, write_copy, assist_copy;
   logic [3:0] column_copy;
   logic       wordline_next, sense_next, write_next, assist_next;
@@ -174,7 +223,7 @@ module doolatch_sequencer #(
   assign sense_next    = read_phase[READ_SENSE-1] | (sense_copy & ~read_phase[READ_END-1]);
   assign write_next    = write_phase[WRITE_DRIVE-1] | (write_copy & ~write_phase[WRITE_END-1]);
   assign assist_next   = write_phase[SETUP_CYCLES-1] | (assist_copy & ~write_phase[WRITE_ASSIST-1]);
-  assign column_off    = ~(({4{column_start}} & select) | (column_copy & {4{column_keep}}));
+  assign column_off    = ~(column_start | (column_copy & {4{column_keep}}));
 
   if (CLAMP_CYCLES == 0) begin : clamp_with_select
     assign clamp_hold = 1'b0;
@@ -187,7 +236,7 @@ module doolatch_sequencer #(
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       wordline_close <= 1'b0;
-      column_start   <= 1'b0;
+      column_start   <= 4'b0000;
       column_keep    <= 1'b0;
       wordline_copy  <= 1'b0;
       sense_copy     <= 1'b0;
@@ -196,7 +245,7 @@ module doolatch_sequencer #(
       column_copy    <= 4'b0000;
     end else begin
       wordline_close <= read_phase[READ_END-2] | write_phase[WRITE_CLOSE-2];
-      column_start   <= read_token[SETUP_CYCLES-1] | write_token[SETUP_CYCLES-1];
+      column_start   <= column_start_next;
       column_keep    <= ~(read_phase[READ_END-2] | write_phase[WRITE_END-2]);
       wordline_copy  <= wordline_next;
       sense_copy     <= sense_next;
@@ -223,8 +272,8 @@ module doolatch_sequencer #(
       we      <= write_next;
       wa      <= assist_next;
       csel    <= ~column_off;
-      eq      <= (column_off | {4{clamp_hold}}) & {4{enter_n & stay_n}};
-      sleep_n <= ~asleep_next;
+      eq      <= (column_off | {4{clamp_hold}}) & {{2{clamp_awake[1]}}, {2{clamp_awake[0]}}};
+      sleep_n <= awake_next;
     end
 
 endmodule

@@ -12,7 +12,7 @@ A read is captured at a rising edge of CLK (edge 0). The sequencer raises SAE at
 |---|---|---|
 | n_SAE | clock edges from capture to SAE (2 at the default phase lengths) | the sequencer's phase-table model (`rtl/tb/phase_model.py`), which the cocotb testbench checks against the RTL |
 | T_CLK | clock period (1 ns) | the stimulus schedule |
-| t_CK-SAE | CLK to SAE, 50 % to 50 %, at the edge that raises SAE | sequencer run: the synthesised netlist on the kit's transistor-level cells, with the row decoder, the footer and four extracted slices as its loads |
+| t_CK-SAE | CLK to SAE, 50 % to 50 %, at the edge that raises SAE | sequencer run: the synthesised netlist on the kit's transistor-level cells and its estimated wire load, with the row decoder, the footer and four extracted slices as its loads |
 | t_buf | SAE to the slice's buffered SAE | regeneration run |
 | t_regen | buffered SAE to the rise of the inverter on the latch output that falls | regeneration run, fitted as below |
 | t_latch | that rise to the SR latch's output (heldb), separately for Q rising and falling | regeneration run |

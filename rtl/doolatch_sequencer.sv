@@ -67,6 +67,10 @@ module doolatch_sequencer #(
   // place per edge, so the chain also records WEN for the whole access. The
   // token vectors put the request of the capture edge in front of each chain.
   // SLEEP is looked at only on an idle edge, and a request on that edge wins.
+  // A write turns idle one edge before its end, so that the edge that closes
+  // its column also takes the next request. The wake token joins the write
+  // chain WAKE_CYCLES places before that, past every set term, so that it only
+  // clears windows that are already closed and then returns the state to idle.
   // CEN, SLEEP and A arrive half a cycle before the edge that samples them.
   // The idle term takes CEN and SLEEP through no_request, and the sleep terms
   // through one OAI whose other inputs are registers. The access's end
@@ -76,10 +80,6 @@ module doolatch_sequencer #(
   // clamp_awake, each built from held, a copy of BUSY's state read at a
   // register's inverted output, so that each term drives two EQ bits and the
   // term that sets the sleep state keeps its fan-out at two.
-  // A write turns idle one edge before its end, so that the edge that closes
-  // its column also takes the next request. The wake token joins the write
-  // chain WAKE_CYCLES places before that, past every set term, so that it only
-  // clears windows that are already closed and then returns the state to idle.
   localparam int WAKE_ENTRY = WRITE_END - 1 - WAKE_CYCLES;
 
   if (WAKE_CYCLES < 1 || WAKE_ENTRY < WRITE_DRIVE)

@@ -22,12 +22,12 @@ Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-ene
 
 ## Results
 
-The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 7145734, on 2026-12-25, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. `signoff/pending` holds no row of the specification: it lists the CPU budget and the sleep clamp's mismatch run.
+The data path slice is drawn, and every row that uses it simulates its extracted layout (capacitance only). The cells, row decoder, sleep footer and sequencer are schematics with estimated wire loads and the kit's junction areas, and the read-path model's figures are marked as model figures. Every figure below comes from one run of `.ci/run` (which runs `make check`, both sign-off configurations) on a fresh clone of commit 1278cb5, on 2026-12-26, on the machine's 8 cores. Both configurations ended SIGNOFF PASS, and the four planted faults were caught. `signoff/pending` holds no row of the specification: it lists the CPU budget and the sleep clamp's mismatch run.
 
 | Row | Limit | Worst figure (corner) | Met |
 |---|---|---|---|
-| read_access | at most 5 ns | 3.768 ns (ss_cold); tt 3.109, ff_hot 2.859, sf_cold 3.358, fs_hot 3.522 | yes |
-| read_swing | at most 500 mV | 423.2 mV (ff_hot); tt 332.6, ss_cold 241.4, sf_cold 259.9, fs_hot 311.1 | yes |
+| read_access | at most 5 ns | 3.871 ns (ss_cold); tt 3.172, ff_hot 2.901, sf_cold 3.428, fs_hot 3.581 | yes |
+| read_swing | at most 500 mV | 418.8 mV (ff_hot); tt 333.7, ss_cold 243.0, sf_cold 258.0, fs_hot 311.3 | yes |
 | write_flip | at most 10 %, 16 mismatch samples | 8.857 % (fs_hot); tt 7.783, ss_cold 6.082, ff_hot 8.823, sf_cold 5.922 | yes |
 | read_energy | at most 2.5 pJ | 2.154 pJ (tt), 13.9 % of margin | yes |
 | standby_leakage | at most 1000 nA | 726.9 nA (ff_hot, sleep, clock stopped) | yes |
@@ -35,11 +35,13 @@ The data path slice is drawn, and every row that uses it simulates its extracted
 | read_snm | at least 120 mV, 30 samples | 209.9 mV (fs_hot) | yes |
 | function_typical | at least 60 words | 60 (tt) | yes |
 | function_corners | at least 16 words | 16 at every corner, with a sleep and wake between the read passes | yes |
-| model_access | at most 15 %, 2 samples | 3.69 % (fs_hot); tt 1.60, ss_cold 3.60, ff_hot 1.86, sf_cold 2.01 (model against the transistor read) | yes |
+| model_access | at most 15 %, 2 samples | 4.49 % (fs_hot); tt 2.98, ss_cold 4.44, ff_hot 2.54, sf_cold 3.46 (model against the transistor read) | yes |
 | sequencer_bench, sequencer_reset | no failure, no unknown output | 0 and 0 (cocotb testbench and Icarus reset test on the RTL) | yes |
 | sequencer_routed | no violation | 0 (the kit's stock flow, 1 GHz, with a clock tree that the flow script builds) | yes |
-| sequencer_slack_slow | at least 0 ns | +0.016 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | yes |
-| sequencer_slack_fast | at least 0 ns | +0.122 ns (fast Liberty corner, 5 % derate) | yes |
+| sequencer_slack_slow | at least 0 ns | +0.028 ns (slow Liberty corner, 1.08 V, 125 C, 5 % derate) | yes |
+| sequencer_slack_fast | at least 0 ns | +0.125 ns (fast Liberty corner, 5 % derate) | yes |
+| sequencer_select_wire (the project's own row) | at least 42 accesses | 42 (ss_cold, transistor netlist with 2 fF and 1 fF a load on every net, CLK through sg13g2_buf_2 and sg13g2_buf_4) | yes |
+| sequencer_edges_wire (the project's own row) | no edge wrong | 0 (ss_cold, same run) | yes |
 | slice_read (slice configuration) | at least 8 reads | 8 at every corner, extracted slice | yes |
 | slice_read_cold_high_supply (the project's own row) | at least 8 reads | 8 at ff and fs, 1.32 V, -40 C | yes |
 | write_swing (the project's own row) | at most 500 mV, 16 samples | 459.3 mV (ff_hot); tt 355.5, ss_cold 247.2, sf_cold 264.0, fs_hot 338.9 | yes |
@@ -50,12 +52,12 @@ The data path slice is drawn, and every row that uses it simulates its extracted
 | sleep_clamp_startup (the project's own row) | 400 to 600 mV | 462.1 mV (sf_cold) to 574.7 mV (ff_hot) | yes |
 | hold_snm (the project's own row) | at least 100 mV, 30 samples | 175.6 mV (fs_hot); tt 250.2, ss_cold 207.1, ff_hot 260.8, sf_cold 198.2 | yes |
 | cell_read_current (the project's own row) | at least 8 uA, 2 samples | 11.16 uA (fs_hot); tt 15.15, ss_cold 11.70, ff_hot 17.75, sf_cold 13.03 | yes |
-| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.109 ns (tt) | no |
+| read_access_stretch (printed, gates nothing) | at most 3 ns at tt | 3.172 ns (tt) | no |
 | standby_leakage_stretch (printed, gates nothing) | at most 500 nA | 726.9 nA (ff_hot) | no |
 
 The write is the specification's current-mode write: the selected column's cell supply is pulled down by a charge share with one MIM capacitor a slice while the column is still clamped, and a p-type separated flip-flop write driver then decides the cell with a lift under 0.5 V (note "Current-mode write"). A write takes five cycles. The sleep clamp is a level-shifted diode with one slow node (note "Sleep clamp loop stability"), and the column periphery's buffers are gated in sleep (note "Sleep gating of the column periphery"). The offset mean of the drawn slice moved to about -1 uA at every corner with these changes, and read_margin at ss_cold fell from 13.0 to 10.0; the cause is not traced yet (note "Offset after the write's rebuild").
 
-The read-path model (`model/`, page "Read-path model") predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 0.9 to 3.7 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-23 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath), and a missing via stack on the sense amplifier's source node (the slice's LVS).
+The read-path model (`model/`, page "Read-path model") predicts the access time from the sequencer's clock to SAE and the slice's regeneration at each corner, 1.7 to 4.5 % short of the transistor read, and a read-failure rate per bit-read of at most 10^-23 (ss_cold, analytic; none failed in 10^6 drawn reads at any corner). The four planted faults are: row-address input A0 of the decoder tied to VSS (decode_rows), BUSY falling one edge early after a write (sequencer_bench), the cell's driver PMOS drawn at the load's width (cell_read_current, which the cells testbench runs as the first part of readpath), and a missing via stack on the sense amplifier's source node (the slice's LVS).
 
 ### CPU time
 
@@ -71,8 +73,9 @@ The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100
 | `/usr/bin/time -v .ci/run` | 46e1f33 | 8 | 39.9 min | 248 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 7145734 | 8 | 35.7 min | 237 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | ef31395 | 8 | 36.5 min | 239 min | rc 0, PASS and PASS |
+| `/usr/bin/time -v .ci/run` | 1278cb5 | 8 | 69.2 min | 412 min | rc 0, PASS and PASS |
 
-The run of ef31395, which changes only documents, the pending list and the post scripts' shared printing, gave the same figures value for value. No two-core run of either commit was made. At 237 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 7145734 as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
+The run of 1278cb5 adds the seqwire testbench (19.5 minutes at ss_cold) and the sequencer's wire load. It is not comparable with the runs before it: for its first 12 minutes five simulations outside CI shared the machine, and the write and energy testbenches, which do not simulate the sequencer's netlist, took 64.9 and 34.5 minutes against 40.1 and 8.3, so the machine ran slower through the run; the cause was not traced and the run was not repeated. The run of ef31395, which changes only documents, the pending list and the post scripts' shared printing, gave the same figures value for value. No two-core run of either commit was made. At 237 CPU minutes the whole run needs about two hours on two cores, more than the plan's 100 minutes and about CI's limit of 120, so a two-core machine may not finish it. The budget stands in `signoff/pending`. The table gives each testbench's time in the run of 7145734 as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|

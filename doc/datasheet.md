@@ -50,15 +50,15 @@ That ratio keeps the read stable but fights the write. A write therefore first b
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 7145734 (2026-12-25, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 1278cb5 (2026-12-26, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read access time, whole macro (ns) | 3.109 | 3.768 | 2.859 | 3.358 | 3.522 | at most 5 |
-| Read access time, model, slower of 2 samples (ns) | 3.080 | 3.703 | 2.825 | 3.312 | 3.428 | |
-| Model against the transistor read of readpath, worse of 2 samples (%) | 1.60 | 3.60 | 1.86 | 2.01 | 3.69 | at most 15 |
-| Peak bitline and data-line swing in a read (mV) | 332.6 | 241.4 | 423.2 | 259.9 | 311.1 | at most 500 |
-| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.139 | 1.544 | 2.861 | 1.670 | 1.614 | |
+| Read access time, whole macro (ns) | 3.172 | 3.871 | 2.901 | 3.428 | 3.581 | at most 5 |
+| Read access time, model, slower of 2 samples (ns) | 3.115 | 3.776 | 2.855 | 3.364 | 3.473 | |
+| Model against the transistor read of readpath, worse of 2 samples (%) | 2.98 | 4.44 | 2.54 | 3.46 | 4.49 | at most 15 |
+| Peak bitline and data-line swing in a read (mV) | 333.7 | 243.0 | 418.8 | 258.0 | 311.3 | at most 500 |
+| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.135 | 1.544 | 2.885 | 1.655 | 1.597 | |
 | Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 7.783 | 6.082 | 8.823 | 5.922 | 8.857 | at most 10 |
 | Write swing, data lines and written bitline, worst of 16 samples (mV) | 355.5 | 247.2 | 459.3 | 264.0 | 338.9 | at most 500 (own row) |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
@@ -72,7 +72,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 7145
 | Phase margin of the clamp's loop (degrees; 180 where its gain stays under 1) | 180 | 109.3 | 104.9 | 180 | 110.7 | at least 45 (own row) |
 | VSSC after a supply ramp in sleep (mV) | 478.1 | 503.4 | 574.7 | 462.1 | 479.0 | 400 to 600 (own row) |
 | Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.323 | 0.522 | 0.311 | 0.421 | 0.412 | |
-| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.305 | 1.002 | 1.920 | 0.967 | 1.080 | |
+| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.302 | 1.064 | 1.902 | 0.973 | 1.093 | |
 | Hold SNM in sleep, load sources at 600 mV, bitlines floating, worst of 30 samples (mV) | 250.2 | 207.1 | 260.8 | 198.2 | 175.6 | at least 100 (own row) |
 
 | Characteristic | Value | Condition | Limit |
@@ -84,9 +84,11 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 7145
 | Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
 | Slice area | 843.75 um2 | | |
 | Sequencer routing violations, stock flow at 1 GHz | 0 | scripts/seqflow.py, clock tree built by the script | none |
-| Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | +0.016 ns | scripts/seqflow.py | at least 0 |
-| Sequencer worst slack, fast Liberty corner, 5 % derate | +0.122 ns | scripts/seqflow.py | at least 0 |
+| Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | +0.028 ns | scripts/seqflow.py | at least 0 |
+| Sequencer worst slack, fast Liberty corner, 5 % derate | +0.125 ns | scripts/seqflow.py | at least 0 |
 | Sequencer checks failed, cocotb testbench; outputs unknown after reset | 0; 0 | RTL in Icarus | 0; 0 |
+| Sequencer accesses whose column select keeps the phase table (of 42), wire load 2 fF and 1 fF a load, CLK through sg13g2_buf_2 and sg13g2_buf_4 | 42 | ss_cold, seqwire, synthesised netlist at transistor level | at least 42 (own row) |
+| Sequencer clock edges with an output off the phase table, same run | 0 | ss_cold, seqwire | none (own row) |
 
 The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. A read captured on the edge that closes a write also carries the write's close and is left out. The plots in this datasheet are drawn by `scripts/plots.py` (`make plots`) from the run of b9558e0, before the current-mode write and the clamp's redesign, so they show the older write.
 
@@ -144,17 +146,17 @@ The read-path model (page "Read-path model") takes its parameters from block run
 
 | Figure, slower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| CLK to SAE, synthesised sequencer at transistor level (ps) | 333.7 | 511.3 | 237.0 | 400.4 | 423.0 |
+| CLK to SAE, synthesised sequencer at transistor level with its wire load (ps) | 371.1 | 588.6 | 270.0 | 457.2 | 471.2 |
 | SAE buffer (ps) | 107.2 | 173.0 | 75.1 | 132.3 | 139.4 |
 | Latch time constant of the fit (ps) | 135.1 | 234.5 | 120.0 | 157.3 | 177.4 |
 | SR latch, Q rising / falling (ps) | 102 / 182 | 161 / 293 | 75 / 128 | 141 / 228 | 130 / 243 |
 | Q driver, Q rising / falling (ps) | 61 / 74 | 96 / 128 | 44 / 49 | 72 / 101 | 85 / 91 |
 | Noise of the sense input, estimate from .noise (nA rms) | 59.8 | 64.9 | 55.7 | 67.0 | 46.5 |
 | Read-failure rate per bit-read, analytic (log10) | -112.1 | -23.1 | -148.5 | -73.7 | -66.8 |
-| Access time of the compared read, model (ns) | 3.080 | 3.703 | 2.825 | 3.312 | 3.428 |
-| Access time of the compared read, transistors (ns) | 3.120 | 3.818 | 2.871 | 3.366 | 3.546 |
+| Access time of the compared read, model (ns) | 3.115 | 3.776 | 2.855 | 3.364 | 3.473 |
+| Access time of the compared read, transistors (ns) | 3.204 | 3.938 | 2.926 | 3.476 | 3.626 |
 
-The model is 0.9 to 3.7 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
+The model is 1.7 to 4.5 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
 
 A read at tt from the whole-macro testbench, with the clock, one column's bitlines, its slice's data lines and Q, is shown below with the read butterfly of the sample of lowest read SNM.
 
@@ -197,7 +199,7 @@ From the standby testbench at ff_hot, 1.32 V, 85 C, each block's current from it
 
 In sleep the column periphery's buffers are gated: every buffer stage whose device is off in sleep has that device behind an 8/0.13 um PMOS header or a 3/0.13 um NMOS footer, so each output keeps its sleep level, and the share capacitor's reset is held off. The slice_sleep testbench (`make slice-split`, schematic slice at ff_hot, run on commit 7145734 outside the sign-off) splits a slice's 65.6 nA into the sense amplifier 34.1 nA (SAE buffer 8.8, latch 6.4, isolation 6.3, Q driver 5.0, precharge 4.4, SLEEP_N buffer 3.1), the column periphery 19.6 nA and the write driver 12.0 nA. Before the gating a slice drew 129.3 nA (note "Sleep gating of the column periphery"). A column of 16 cells at ff_hot leaks 19.37 nA without mismatch and 19.75 nA on average over 30 samples (`make standby-mismatch`), so the array's share is about 2 % higher over mismatch than the figure above.
 
-The same testbench then starts the clock again with SLEEP low. BUSY falls 2.23 ns after the wake edge, so the third edge after it takes a request, and VSSC is under 50 mV 0.65 ns after the wake edge. Entry, over the three cycles from the edge that enters sleep, takes 0.526 pJ from VDDA, and exit, over the three wake cycles after 12 us of sleep, takes 2.676 pJ, most of it to recharge what leaked off the internal rails. A short sleep costs less: a sleep of four cycles with its entry and wake takes 0.97 to 1.92 pJ in the macro testbench (table above).
+The same testbench then starts the clock again with SLEEP low. BUSY falls 2.23 ns after the wake edge, so the third edge after it takes a request, and VSSC is under 50 mV 0.65 ns after the wake edge. Entry, over the three cycles from the edge that enters sleep, takes 0.526 pJ from VDDA, and exit, over the three wake cycles after 12 us of sleep, takes 2.676 pJ, most of it to recharge what leaked off the internal rails. A short sleep costs less: a sleep of four cycles with its entry and wake takes 0.97 to 1.90 pJ in the macro testbench (table above).
 
 ## Layout
 
@@ -212,5 +214,5 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843
 - The write's rail gap is 8.8 to 8.9 % at ff_hot and fs_hot, against 10 % allowed.
 - The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
 - The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
-- The sequencer meets 1 GHz at the slow Liberty corner with 16 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). The transistor-level netlist that the macro testbenches simulate keeps the RTL's single clock buffer, not the routed tree. No Liberty of the kit covers ss at -40 C, where the macro testbench and a hand run of the sequencer check at ss_cold (note "Write of five cycles") are the checks of the sequencer's timing.
+- The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

@@ -15,7 +15,7 @@ The seqwire testbench (benches/sequencer_wire.sp) now shows it. Two copies of th
 
 ## Wire load
 
-The netlist converter now adds a capacitor to ground on every net of the sequencer: 2 fF and 1 fF for each load on the net, a cell input or the port where the net leaves the block (rtl/sequencer.mk). The figure comes from the routed sequencer of the flow (make seqflow on the netlist before the change, wire capacitance of 6_final.spef, a one-off count not kept as a script). By fan-out the routed nets carry 2.43 fF at one load, 3.33 at two, 4.43 at three and 6.02 at four on average; the model gives 3, 4, 5 and 6 fF. The wire of 101 of the 117 nets inside the block is below the model, and the model's sum is about 1.2 times the routed one. The clock net, one sg13g2_buf_16 driving 44 loads in the netlist, gets 46 fF, against about 75 fF of wire in the routed tree of a root and seven leaves. The macro, pattern and energy testbenches simulate the same netlist.
+The netlist converter now adds a capacitor to ground on every net of the sequencer: 2 fF and 1 fF for each load on the net, a cell input or the port where the net leaves the block (rtl/sequencer.mk). The figure comes from the routed sequencer of the flow (make seqflow on the netlist before the change, wire capacitance of 6_final.spef, a one-off count not kept as a script). By fan-out the routed nets carry 2.43 fF at one load, 3.33 at two, 4.43 at three and 6.02 at four on average; the model gives 3, 4, 5 and 6 fF. The wire of 101 of the 117 nets inside the block is below the model, and the model's sum is about 1.2 times the routed one. The clock net, one sg13g2_buf_16 driving 44 loads in the netlist, gets 46 fF, against 76 fF of wire on the routed clock nets (the port, the root and seven leaves). The macro, standby and readpath testbenches simulate the same netlist; the pattern and energy testbenches run the RTL through d_cosim.
 
 ## Cause
 
@@ -51,14 +51,15 @@ The sequencer has 52 registers against 51 (50 sg13g2_dfrbpq_1 and the two sg13g2
 
 ## Figures
 
-Attempt 9 is the design. Its runs, made by hand before the CI run:
+Attempt 9 is the design. Its runs, made before the CI run of commit 1278cb5:
 
 | Run | Result |
 |---|---|
 | seqwire at ss_cold, 2 fF and 1 fF a load (`signoff sim ... seqwire`) | 42 of 42 accesses with every output right, 0 edges wrong, both CLK drivers |
-| seqwire at tt, ff_hot, sf_cold, fs_hot, same load | see below |
+| seqwire at tt, ff_hot, sf_cold, fs_hot, same load (`signoff sim ... --corner`, outside CI) | 42 of 42 accesses with every output right, 0 edges wrong, both CLK drivers, at each corner |
 | seqwire at ss_cold with 2 fF and 1.5 fF a load, hand run | 42 of 42 column selects and accesses right; one edge wrong, SLEEP_N one edge late at the sleep entry with CLK through the sg13g2_buf_2 |
 | seqflow (`scripts/seqflow.py`) | 0 violations, slow +0.0279 ns, fast +0.1247 ns |
+| `.ci/run` on a fresh clone of 1278cb5 | both configurations SIGNOFF PASS; seqwire at ss_cold 42 of 42, 0 edges wrong; read access 3.871 ns at ss_cold against 3.768 before, the later clock root and the wire load |
 | Icarus self-check, four builds, and the cocotb testbench | PASS; 0 failures, 0 unknown outputs |
 
 At 2 fF and 1.5 fF a load, which is beyond the stated wire load, the sleep term of SLEEP_N and the sleep state still runs from READY through the inverting input of an sg13g2_nor2b_1, the path that attempt 9 took out of the EQ bits; it is the next to mend if the wire load is raised.

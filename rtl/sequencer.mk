@@ -38,10 +38,10 @@ build/doolatch_sequencer.v build/doolatch_sequencer.json &: $(SEQUENCER_RTL) rtl
 	yosys -q -l build/doolatch_sequencer.yosys.log -p '$(SEQUENCER_SYNTH)'
 
 # Estimated wire load of every net of the transistor netlist, in fF: a net, and
-# each load on it (a cell input or the port). In the routed sequencer of the
-# flow (make seqflow) the wire of 101 of the 117 nets inside the block is below
-# it, and the model's sum is about 1.2 times the routed one (note "Column
-# select at the slow corner with wire load").
+# each load on it (a cell input or the port). In the flow's routed sequencer
+# (make seqflow on this RTL) the wire of 108 of the 117 nets inside the block
+# is below it, and the model's sum is about 1.35 times the routed one (note
+# "Column select at the slow corner with wire load").
 SEQUENCER_WIRE_LOAD := 2,1
 
 build/doolatch_sequencer.spice: build/doolatch_sequencer.json scripts/netlist_to_spice.py rtl/sequencer.mk | build/kit_stdcells.spice

@@ -15,7 +15,7 @@ The seqwire testbench (benches/sequencer_wire.sp) now shows it. Two copies of th
 
 ## Wire load
 
-The netlist converter now adds a capacitor to ground on every net of the sequencer: 2 fF and 1 fF for each load on the net, a cell input or the port where the net leaves the block (rtl/sequencer.mk). The figure comes from the routed sequencer of the flow (make seqflow on the netlist before the change, wire capacitance of 6_final.spef, a one-off count not kept as a script). By fan-out the routed nets carry 2.43 fF at one load, 3.33 at two, 4.43 at three and 6.02 at four on average; the model gives 3, 4, 5 and 6 fF. The wire of 101 of the 117 nets inside the block is below the model, and the model's sum is about 1.2 times the routed one. The clock net, one sg13g2_buf_16 driving 44 loads in the netlist, gets 46 fF, against 76 fF of wire on the routed clock nets (the port, the root and seven leaves). The macro, standby and readpath testbenches simulate the same netlist; the pattern and energy testbenches run the RTL through d_cosim.
+The netlist converter now adds a capacitor to ground on every net of the sequencer: 2 fF and 1 fF for each load on the net, a cell input or the port where the net leaves the block (rtl/sequencer.mk). The figure comes from the routed sequencer of the flow (make seqflow on the netlist before the change, wire capacitance of 6_final.spef, a one-off count not kept as a script). By fan-out the routed nets carry 2.43 fF at one load, 3.33 at two, 4.43 at three and 6.02 at four on average; the model gives 3, 4, 5 and 6 fF. The wire of 101 of the 117 nets inside the block is below the model, and the model's sum is about 1.2 times the routed one. In the routed sequencer of the design as changed here (make seqflow on the RTL of commit 1278cb5, outside CI, same one-off count) 108 of 117 are below it and the sum is about 1.35 times the routed one. The clock net, one sg13g2_buf_16 driving 44 loads in the netlist, gets 46 fF, against 76 fF of wire on the routed clock nets (the port, the root and seven leaves). The macro, standby and readpath testbenches simulate the same netlist; the pattern and energy testbenches run the RTL through d_cosim.
 
 ## Cause
 

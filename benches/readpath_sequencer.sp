@@ -12,15 +12,17 @@ VVDDD VDDD 0 {vddd}
 .include benches/macro_inputs.inc
 
 XSEQ CLK RST_N CEN WEN SLEEP A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 BUSY
-+ ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE SLEEP_N DATA0 DATA1 DATA2 DATA3
++ ROW0 ROW1 ROW2 ROW3 WLEN EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WE WA SAE_SEQUENCER SLEEP_N DATA0 DATA1 DATA2 DATA3
 + VDDD 0 doolatch_sequencer
 XLBUSY LBUSY BUSY VDDD 0 sg13g2_buf_1
 
-* loads: the row decoder, the footer and the four slices as in the core, without the array
+* loads: the row decoder, the footer, the sense delay and the four slices as in the core, without the array;
+* SAE is the sense delay's output, the slices' input
 XROWDEC ROW0 ROW1 ROW2 ROW3 WLEN SLEEP_N
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA 0 doolatch_rowdec
 XFOOTER SLEEP_N VSSC VDDA 0 doolatch_footer
 CVSSC VSSC 0 1p
+XSENSEDELAY SAE_SEQUENCER SAE VDDA 0 doolatch_sense_delay
 XDP0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 VDDC0 VDDC1 VDDC2 VDDC3 EQ0 EQ1 EQ2 EQ3
 + CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA0 Q0 VDDA 0 doolatch_datapath
 XDP1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 VDDC4 VDDC5 VDDC6 VDDC7 EQ0 EQ1 EQ2 EQ3
@@ -103,13 +105,13 @@ CQ2 Q2 0 10f
 XLQ3 LQ3 Q3 VDDA 0 sg13g2_buf_1
 CQ3 Q3 0 10f
 
-* the run ends one cycle after the edge that raises SAE
+* the run ends two cycles after the edge that raises SAE, which the sense delay puts past the next edge at ss
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(sae)
-tran 10p 7n 0 50p
+tran 10p 8n 0 50p
 wrdata readpath_sequencer.txt v(clk) v(sae)
 .endc
 .end

@@ -20,15 +20,17 @@ VCS3 seq_csel3 0 pulse(0 {vddd} 27n 50p 50p 1.95n 4n 2)
 VSAE seq_sae 0 pulse(0 {vddd} 4n 50p 50p 0.95n 4n 8)
 VLOW seq_low 0 0
 
-* stand-in wordlines, active low: the true side of column c at read 2c, the complement side at read 2c + 1
-VON0 on0_n 0 pulse({vddd} 0 3n 50p 50p 1.95n 8n 1)
-VONB0 onb0_n 0 pulse({vddd} 0 7n 50p 50p 1.95n 8n 1)
-VON1 on1_n 0 pulse({vddd} 0 11n 50p 50p 1.95n 8n 1)
-VONB1 onb1_n 0 pulse({vddd} 0 15n 50p 50p 1.95n 8n 1)
-VON2 on2_n 0 pulse({vddd} 0 19n 50p 50p 1.95n 8n 1)
-VONB2 onb2_n 0 pulse({vddd} 0 23n 50p 50p 1.95n 8n 1)
-VON3 on3_n 0 pulse({vddd} 0 27n 50p 50p 1.95n 8n 1)
-VONB3 onb3_n 0 pulse({vddd} 0 31n 50p 50p 1.95n 8n 1)
+* stand-in wordlines, active low: the true side of column c at read 2c, the complement side at read 2c + 1.
+* Each opens 0.85 ns before SAE, just under the lead of the wordline on SAE at the slices in the macro
+* testbench behind the sense delay (0.89 ns at ss_cold, 0.95 ns at tt), and closes with the phases.
+VON0 on0_n 0 pulse({vddd} 0 3.15n 50p 50p 1.8n 8n 1)
+VONB0 onb0_n 0 pulse({vddd} 0 7.15n 50p 50p 1.8n 8n 1)
+VON1 on1_n 0 pulse({vddd} 0 11.15n 50p 50p 1.8n 8n 1)
+VONB1 onb1_n 0 pulse({vddd} 0 15.15n 50p 50p 1.8n 8n 1)
+VON2 on2_n 0 pulse({vddd} 0 19.15n 50p 50p 1.8n 8n 1)
+VONB2 onb2_n 0 pulse({vddd} 0 23.15n 50p 50p 1.8n 8n 1)
+VON3 on3_n 0 pulse({vddd} 0 27.15n 50p 50p 1.8n 8n 1)
+VONB3 onb3_n 0 pulse({vddd} 0 31.15n 50p 50p 1.8n 8n 1)
 
 * inputs through the kit's buffers
 XBEQ0 EQ0 seq_eq0 VDDD 0 sg13g2_buf_2

@@ -18,6 +18,8 @@ VWA seq_wa 0 pwl(0 0 4n 0 4.05n {vddd} 5n {vddd} 5.05n 0 10n 0 10.05n {vddd} 11n
 VD seq_d 0 pwl(0 0 2n 0 2.05n {vddd} 8n {vddd} 8.05n 0)
 VSAE seq_sae 0 pwl(0 0 16n 0 16.05n {vddd} 17n {vddd} 17.05n 0 20n 0 20.05n {vddd} 21n {vddd} 21.05n 0
 + 24n 0 24.05n {vddd} 25n {vddd} 25.05n 0)
+* the wordlines lead SAE at the slice by 0.84 ns at ss_cold and 0.89 ns at tt, against 0.89 and 0.95 ns
+* in the macro testbench behind the sense delay
 VWL0 seq_wl0_n 0 pwl(0 {vddd} 3n {vddd} 3.05n 0 6n 0 6.05n {vddd} 15n {vddd} 15.05n 0 17n 0 17.05n {vddd}
 + 23n {vddd} 23.05n 0 25n 0 25.05n {vddd})
 VWL1 seq_wl1_n 0 pwl(0 {vddd} 9n {vddd} 9.05n 0 12n 0 12.05n {vddd} 19n {vddd} 19.05n 0 21n 0 21.05n {vddd})

@@ -13,6 +13,7 @@ Doolatch standby testbench: whole macro, one write and one read, then sleep with
 VVDDD VDDD 0 {vddd}
 VROWDEC VDDA_ROWDEC 0 {vdd}
 VFOOTER VDDA_FOOTER 0 {vdd}
+VSENSEDELAY VDDA_SENSEDELAY 0 {vdd}
 VSLICE0 VDDA_SLICE0 0 {vdd}
 VSLICE1 VDDA_SLICE1 0 {vdd}
 VSLICE2 VDDA_SLICE2 0 {vdd}
@@ -77,14 +78,15 @@ Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0
 + BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9
 + VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15 VSSC 0 doolatch_array
 Xfooter SLEEP_N VSSC VDDA_FOOTER 0 doolatch_footer
+Xsensedelay SAE SAE_LATE VDDA_SENSEDELAY 0 doolatch_sense_delay
 Xdp0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 VDDC_SLICE0 VDDC_SLICE1 VDDC_SLICE2 VDDC_SLICE3 EQ0 EQ1 EQ2
-+ EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA0 Q0 VDDA_SLICE0 0 doolatch_datapath
++ EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE_LATE WE SLEEP_N DATA0 Q0 VDDA_SLICE0 0 doolatch_datapath
 Xdp1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 VDDC_SLICE4 VDDC_SLICE5 VDDC_SLICE6 VDDC_SLICE7 EQ0 EQ1 EQ2
-+ EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA1 Q1 VDDA_SLICE1 0 doolatch_datapath
++ EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE_LATE WE SLEEP_N DATA1 Q1 VDDA_SLICE1 0 doolatch_datapath
 Xdp2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 VDDC_SLICE8 VDDC_SLICE9 VDDC_SLICE10 VDDC_SLICE11 EQ0
-+ EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA2 Q2 VDDA_SLICE2 0 doolatch_datapath
++ EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE_LATE WE SLEEP_N DATA2 Q2 VDDA_SLICE2 0 doolatch_datapath
 Xdp3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 VDDC_SLICE12 VDDC_SLICE13 VDDC_SLICE14 VDDC_SLICE15
-+ EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE WE SLEEP_N DATA3 Q3 VDDA_SLICE3 0 doolatch_datapath
++ EQ0 EQ1 EQ2 EQ3 CSEL0 CSEL1 CSEL2 CSEL3 WA SAE_LATE WE SLEEP_N DATA3 Q3 VDDA_SLICE3 0 doolatch_datapath
 
 * output loads
 .include benches/macro_loads.inc
@@ -93,14 +95,14 @@ Xdp3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 VDDC_SLICE12 VDDC_SLICE13 VDDC_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
+save v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter) i(vsensedelay)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
 * Steps of up to 10 ns: the sleep rail rises through the array's leakage and reaches its clamp
 * level a few us after entry at ff_hot, with no more than a few mV of overshoot (sleep_entry
 * testbench), while the access before it only needs its edges resolved.
 tran 10p 12006n 0 10n
-wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter)
+wrdata standby.txt v(clk) v(busy) v(q0) v(q1) v(q2) v(q3) v(sleep_n) v(vssc) v(wlen) i(vrowdec) i(vfooter) i(vsensedelay)
 + i(vslice0) i(vslice1) i(vslice2) i(vslice3)
 + i(vcolumn0) i(vcolumn1) i(vcolumn2) i(vcolumn3) i(vcolumn4) i(vcolumn5) i(vcolumn6) i(vcolumn7) i(vcolumn8) i(vcolumn9) i(vcolumn10) i(vcolumn11) i(vcolumn12) i(vcolumn13) i(vcolumn14) i(vcolumn15)
 .endc

@@ -314,3 +314,9 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - Decoded start register without CEN's mux, shorter idle and sleep terms, wire
        load on every net.
      - sequencer_select_wire, sequencer_edges_wire.
+   * - R46
+     - At ss, 1.08 V, 85 C, SAE rose 0.56 ns after the wordline; shorter, reads of 0
+       gave 1.
+     - serious
+     - Sense delay tracking the decoder; window about one cycle.
+     - function_all_words, function_slow_hot.

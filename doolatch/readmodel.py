@@ -137,14 +137,18 @@ def regen_terms(waves, netlist_text, vdd, window=1.5 * NS):
 
 
 def clock_to_sae(waves, schedule, vdd, sae_cycles):
-    """Clock edge that raises SAE in the scheduled read to SAE's rising 50% crossing, in seconds."""
+    """Clock edge that raises SAE in the scheduled read to SAE's rising 50% crossing at the slices, in seconds.
+
+    The sense delay puts that crossing up to about 1.2 ns after the edge at the slow corner, so it is
+    looked for within one and a half periods.
+    """
     time = column(waves, "time")
     reads = schedule["reads"]
     if len(reads) != 1:
         raise MeasureError("the sequencer run holds one read")
     nominal = (reads[0]["time_ns"] + sae_cycles * schedule["period_ns"]) * NS
     edge = clock_edge(time, column(waves, "v(clk)"), nominal, vdd)
-    return first_after(time, column(waves, "v(sae)"), vdd / 2, "rise", edge, schedule["period_ns"] * NS) - edge
+    return first_after(time, column(waves, "v(sae)"), vdd / 2, "rise", edge, 1.5 * schedule["period_ns"] * NS) - edge
 
 
 def transistor_access(waves, schedule, vdd):

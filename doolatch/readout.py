@@ -115,7 +115,7 @@ def read_swing(waves, schedule, vdd, nodes, clock="v(clk)"):
 def block_energies(waves, vdd, start, stop, slices=4, columns=16):
     """Energy drawn from VDDA in [start, stop] by each block, from its own supply branch.
 
-    The row decoder, footer and slices each have a supply source, which ngspice gives as
+    The row decoder, footer, sense delay and slices each have a supply source, which ngspice gives as
     negative while it delivers power. The cells draw through 0 V sources from the slices'
     column-supply headers into the array, positive into the array, so their share comes out
     of the slices' sources. The total is the sum of the supplies.
@@ -128,6 +128,6 @@ def block_energies(waves, vdd, start, stop, slices=4, columns=16):
     cells = sum(-drawn(f"vcolumn{index}") for index in range(columns))
     slice_total = sum(drawn(f"vslice{index}") for index in range(slices))
     blocks = {"cells": cells, "decoder": drawn("vrowdec"), "footer": drawn("vfooter"),
-              "slices": slice_total - cells}
-    blocks["total"] = blocks["decoder"] + blocks["footer"] + slice_total
+              "sense_delay": drawn("vsensedelay"), "slices": slice_total - cells}
+    blocks["total"] = blocks["decoder"] + blocks["footer"] + blocks["sense_delay"] + slice_total
     return {name: vdd * value for name, value in blocks.items()}

@@ -34,11 +34,12 @@ def block_currents(waves, start, stop):
         return -mean_over(time, column(waves, f"i({name})"), start, stop)
 
     columns = [-drawn(f"vcolumn{index}") for index in range(COLUMNS)]
-    blocks = {"array": sum(columns), "rowdec": drawn("vrowdec"), "footer": drawn("vfooter")}
+    blocks = {"array": sum(columns), "rowdec": drawn("vrowdec"), "footer": drawn("vfooter"),
+              "sense_delay": drawn("vsensedelay")}
     supplies = [drawn(f"vslice{index}") for index in range(SLICES)]
     for index, supply in enumerate(supplies):
         blocks[f"slice{index}"] = supply - sum(columns[4 * index:4 * index + 4])
-    total = blocks["rowdec"] + blocks["footer"] + sum(supplies)
+    total = blocks["rowdec"] + blocks["footer"] + blocks["sense_delay"] + sum(supplies)
     return blocks, total
 
 

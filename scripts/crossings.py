@@ -443,7 +443,7 @@ def write_page(results, layout, footer_run, footer_attempts):
         "netlist is scaled, including the gate share of the lumped wordline loads. The 10 fF output load "
         "is the specification's test load and is left as it is. The copies and their configurations are "
         "written under build/crossings/ and no product file is changed. The snm testbench contains no "
-        "capacitor, so its wire-load figures repeat tt.",
+        "capacitor and the footer's clamp level is an operating point, so their wire-load figures repeat tt.",
         "",
         "The snm, write, decode and footer figures come from the schematic. "
         + (f"The slice figures come from the extracted layout of the data path slice ({layout}), which "

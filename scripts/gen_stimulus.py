@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Type out the PWL stimulus and the read schedule of the macro-level testbenches."""
 import argparse
+import importlib.util
 import json
 from pathlib import Path
 
@@ -34,6 +35,43 @@ def address(row, select):
     return (row << 2) | select
 
 
+def load_array_ic():
+    path = Path(__file__).with_name("gen_array_ic.py")
+    spec = importlib.util.spec_from_file_location("gen_array_ic", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def initial_word(addr):
+    """Word that the array's initial conditions store at an address."""
+    state = load_array_ic().initial_state()
+    row, select = addr >> 2, addr & (SELECTS - 1)
+    return sum(state[row, bit * SELECTS + select] << bit for bit in range(DATA_BITS))
+
+
+# Written in this order and read back in the other. The last write is the complement of the
+# first read, so that every data line of that read starts from the wrong side. Rows 0 and 15
+# hold the inverse checkerboard by then, rows 6 and 9 their initial words.
+OPPOSITE_WRITES = ((6, 1), (9, 2), (0, 1), (0, 0))
+OPPOSITE_READS = ((0, 1), (9, 2), (0, 0), (6, 1))
+
+
+def opposite_group(earlier_writes):
+    """Every cell of four words written over its opposite value, and read back after the last write."""
+    held = dict(earlier_writes)
+    flipped = {}
+    for row, select in OPPOSITE_WRITES:
+        addr = address(row, select)
+        word = held[addr] if addr in held else initial_word(addr)
+        flipped[addr] = word ^ (2 ** DATA_BITS - 1)
+    writes = list(flipped.items())
+    reads = [(address(row, select), flipped[address(row, select)]) for row, select in OPPOSITE_READS]
+    if reads[0][1] != writes[-1][1] ^ (2 ** DATA_BITS - 1):
+        raise ValueError("the first read of the opposite group is not the complement of its last write")
+    return writes, reads
+
+
 def order_for_change(reads, previous):
     """Order reads so that consecutive expected words differ, starting after `previous`.
 
@@ -56,7 +94,7 @@ def order_for_change(reads, previous):
     return ordered
 
 
-def group(writes, reads, previous, first_word, passes_per_word=2, sleep=False):
+def group(writes, reads, previous, first_word, passes_per_word=2, sleep=False, name=None, keep_order=False):
     """Write a group of words, then read every word once or twice, each pass ordered so that Q always changes.
 
     A read expects what the array holds once the group's writes are done, so where
@@ -67,13 +105,18 @@ def group(writes, reads, previous, first_word, passes_per_word=2, sleep=False):
     held = dict(writes)
     reads = [(addr, held[addr]) for addr, _ in reads]
     numbered = [(addr, word, first_word + index) for index, (addr, word) in enumerate(reads)]
-    first = order_for_change(numbered, previous)
+    if keep_order:
+        first = numbered
+        if any(word == before for (_, word, _), before in zip(first, [previous] + [w for _, w, _ in first])):
+            raise ValueError("the reads in their given order leave Q unchanged")
+    else:
+        first = order_for_change(numbered, previous)
     second = order_for_change(first, first[-1][1])
     passes = ((1, first), (2, second)) if passes_per_word == 2 else ((1, first),)
     for pass_number, ordered in passes:
         if sleep and pass_number == 2:
             operations.append(("sleep",))
-        operations += [("read", addr, word, pass_number, word_id) for addr, word, word_id in ordered]
+        operations += [("read", addr, word, pass_number, word_id, name) for addr, word, word_id in ordered]
     return operations, second[-1][1]
 
 
@@ -110,11 +153,15 @@ def plan(bench, segment=None):
     previous = primer_word
 
     groups = []
+    opposite = None
     if bench == "macro":
         for inverse in (False, True):
             words = [(address(row, select), checkerboard(row, select, inverse))
                      for row in (0, ROWS - 1) for select in range(SELECTS)]
             groups.append((words, words))
+        earlier = [(primer_address, primer_word)] + [word for writes, _ in groups for word in writes]
+        opposite = opposite_group(earlier)
+        groups.append(opposite)
     elif bench == "pattern":
         groups.append(pattern_groups()[segment])
     elif bench == "energy":
@@ -127,11 +174,14 @@ def plan(bench, segment=None):
     # reads back what the cells kept through sleep and wake. The inverse group is read once:
     # its second pass held each cell's other value through a second read, the mirror of the
     # first group's, and cost 32 ns at every corner (note "Simulation time of the whole macro").
+    # The opposite group's reads keep their order (OPPOSITE_READS).
     word_count = 0
     for index, (writes, reads) in enumerate(groups):
         passes = 2 if bench == "macro" and index == 0 else 1
         added, previous = group(writes, reads, previous, word_count, passes,
-                                sleep=bench == "macro" and index == 0)
+                                sleep=bench == "macro" and index == 0,
+                                name="opposite" if groups[index] is opposite else None,
+                                keep_order=groups[index] is opposite)
         operations += added
         word_count += len(reads)
     return operations
@@ -228,6 +278,8 @@ def build(bench, operations, energy_window_ns):
                 "word": operation[4],
                 "pass": operation[3],
             })
+            if len(operation) > 5 and operation[5]:
+                schedule["reads"][-1]["group"] = operation[5]
 
     lines = [f"* generated by scripts/gen_stimulus.py {bench}; do not edit by hand"]
     # Steps of up to 50 ps between edges: the default cap of one print step (10 ps)

@@ -176,7 +176,8 @@ def test_read_swing_leaves_out_the_capture_cycle():
 def test_block_energies_of_known_currents():
     time = np.linspace(0, 10 * NS, 1001)
     pulse = np.where((time > 2 * NS) & (time < 3 * NS), 1e-3, 0.0)
-    waves = {"time": time, "i(vrowdec)": -0.5 * pulse, "i(vfooter)": np.full(time.size, -10e-9)}
+    waves = {"time": time, "i(vrowdec)": -0.5 * pulse, "i(vfooter)": np.full(time.size, -10e-9),
+             "i(vsensedelay)": -0.25 * pulse}
     for index in range(4):
         waves[f"i(vslice{index})"] = -pulse if index == 1 else np.zeros(time.size)
     for index in range(16):
@@ -186,11 +187,16 @@ def test_block_energies_of_known_currents():
     assert energies["cells"] == pytest.approx(VDD * 0.5e-3 * NS, rel=2e-2)
     assert energies["slices"] == pytest.approx(VDD * 0.5e-3 * NS, rel=2e-2)
     assert energies["footer"] == pytest.approx(VDD * 10e-9 * 8 * NS, rel=1e-6)
-    assert energies["total"] == pytest.approx(VDD * (1.5e-3 * NS + 80e-18), rel=2e-2)
+    assert energies["sense_delay"] == pytest.approx(VDD * 0.25e-3 * NS, rel=2e-2)
+    assert energies["total"] == pytest.approx(VDD * (1.75e-3 * NS + 80e-18), rel=2e-2)
     # a column source turned round would take the cells' share out of the wrong side
     waves["i(vcolumn4)"] = -waves["i(vcolumn4)"]
     assert block_energies(waves, VDD, 1 * NS, 9 * NS)["cells"] == pytest.approx(0.0, abs=1e-18)
     del waves["i(vslice3)"]
+    with pytest.raises(WaveError):
+        block_energies(waves, VDD, 1 * NS, 9 * NS)
+    waves["i(vslice3)"] = np.zeros(time.size)
+    del waves["i(vsensedelay)"]
     with pytest.raises(WaveError):
         block_energies(waves, VDD, 1 * NS, 9 * NS)
 
@@ -243,3 +249,23 @@ def test_macro_energies_of_known_current():
     del waves["i(vvdda)"]
     with pytest.raises(WaveError):
         access_energies(waves, schedule, VDD)
+
+
+def test_macro_words_of_the_checkerboard_leave_out_the_named_group():
+    from doolatch.post.macro import ungrouped_words_ok
+    reads = [{"word": 0, "expected": 5, "counted": True}, {"word": 1, "expected": 10, "counted": True},
+             {"word": 2, "expected": 11, "counted": True, "group": "opposite"},
+             {"word": 3, "expected": 1, "counted": True, "group": "opposite"},
+             {"word": -1, "expected": 6, "counted": False}]
+    # a wrong word in the named group counts against every word, not the checkerboard's
+    observed = [5, 10, 15, 1, 0]
+    assert ungrouped_words_ok(reads, observed) == 2
+    assert words_ok(reads, observed) == (3, 4)
+    # and a wrong checkerboard word against both
+    observed = [15, 10, 11, 1, 0]
+    assert ungrouped_words_ok(reads, observed) == 1
+    assert words_ok(reads, observed) == (3, 4)
+    with pytest.raises(MeasureError, match="one observed"):
+        ungrouped_words_ok(reads, observed[:-1])
+    with pytest.raises(MeasureError, match="named groups"):
+        ungrouped_words_ok(reads[2:4], observed[2:4])

@@ -105,6 +105,13 @@ def test_clock_to_sae_of_known_delay_at_the_right_edge():
     waves["v(sae)"] = step([4.0 * NS + 320e-12, 5.0 * NS + 320e-12])
     with pytest.raises(MeasureError):
         readmodel.clock_to_sae(waves, SCHEDULE, VDD, 2)
+    # behind the sense delay the crossing falls after the next edge, and is still that edge's
+    waves["v(sae)"] = step([5.0 * NS + 1120e-12, 6.0 * NS + 1120e-12])
+    assert readmodel.clock_to_sae(waves, SCHEDULE, VDD, 2) == pytest.approx(1120e-12, abs=2e-12)
+    # a whole cycle late is no sense delay
+    waves["v(sae)"] = step([5.0 * NS + 1620e-12, 6.0 * NS + 1620e-12])
+    with pytest.raises(MeasureError):
+        readmodel.clock_to_sae(waves, SCHEDULE, VDD, 2)
 
 
 def q_waves(edges):

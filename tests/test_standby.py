@@ -5,16 +5,17 @@ from doolatch.measure import MeasureError
 from doolatch.standby import block_currents, mean_over, settled
 
 
-def supplies(time, array_columns, slice_own, rowdec, footer):
+def supplies(time, array_columns, slice_own, rowdec, footer, sense_delay=3e-9):
     """Waves of the standby testbench's branches with constant currents per block."""
     ones = np.ones_like(time)
-    waves = {"time": time, "i(vrowdec)": -rowdec * ones, "i(vfooter)": -footer * ones}
+    waves = {"time": time, "i(vrowdec)": -rowdec * ones, "i(vfooter)": -footer * ones,
+             "i(vsensedelay)": -sense_delay * ones}
     for index in range(16):
         waves[f"i(vcolumn{index})"] = array_columns[index] * ones
     for index in range(4):
         fed = sum(array_columns[4 * index:4 * index + 4])
         waves[f"i(vslice{index})"] = -(slice_own[index] + fed) * ones
-    total = sum(array_columns) + sum(slice_own) + rowdec + footer
+    total = sum(array_columns) + sum(slice_own) + rowdec + footer + sense_delay
     return waves, total
 
 
@@ -42,6 +43,7 @@ def test_blocks_split_each_slice_from_the_columns_it_feeds():
     assert blocks["slice3"] == pytest.approx(40e-9)
     assert blocks["rowdec"] == pytest.approx(98e-9)
     assert blocks["footer"] == pytest.approx(5e-9)
+    assert blocks["sense_delay"] == pytest.approx(3e-9)
     assert measured == pytest.approx(total)
     assert measured > 0
 
@@ -50,6 +52,10 @@ def test_blocks_need_every_branch():
     time = np.linspace(0, 100e-9, 101)
     waves, _ = supplies(time, [1e-9] * 16, [1e-9] * 4, 1e-9, 1e-9)
     del waves["i(vcolumn7)"]
+    with pytest.raises(ValueError):
+        block_currents(waves, 50e-9, 100e-9)
+    waves, _ = supplies(time, [1e-9] * 16, [1e-9] * 4, 1e-9, 1e-9)
+    del waves["i(vsensedelay)"]
     with pytest.raises(ValueError):
         block_currents(waves, 50e-9, 100e-9)
 

@@ -55,3 +55,27 @@ def test_macro_sleeps_once_between_the_two_read_passes():
     assert sleep["wake_ns"] - sleep["time_ns"] == gen.SLEEP_CYCLES * gen.PERIOD_NS
     later = [read["time_ns"] for read in schedule["reads"] if read["time_ns"] > sleep["time_ns"]]
     assert min(later) == sleep["wake_ns"] + gen.WAKE_CYCLES * gen.PERIOD_NS
+
+
+def test_macro_opposite_group_flips_every_cell_and_reads_against_the_last_write():
+    operations = gen.plan("macro")
+    writes = [operation for operation in operations if operation[0] == "write"]
+    opposite_reads = [operation for operation in operations if operation[0] == "read" and operation[5] == "opposite"]
+    assert len(opposite_reads) == 4
+    held = {}
+    first_opposite = len(writes) - 4
+    for index, (_, addr, word) in enumerate(writes):
+        before = held.get(addr, gen.initial_word(addr))
+        if index >= first_opposite:
+            assert word == before ^ 0xF
+        held[addr] = word
+    # the first read follows the last write directly and is its complement
+    last_write = len(operations) - 1 - operations[::-1].index(writes[-1])
+    assert operations[last_write + 1] == opposite_reads[0]
+    assert opposite_reads[0][2] == writes[-1][2] ^ 0xF
+
+
+def test_initial_word_follows_the_array_initial_conditions():
+    # row 6, select 1 and row 9, select 2 of benches/stimulus/array_ic_macro.inc (seed 1)
+    assert gen.initial_word(gen.address(6, 1)) == 0x4
+    assert gen.initial_word(gen.address(9, 2)) == 0xE

@@ -7,7 +7,7 @@ from doolatch.readout import block_energies, load_schedule, reads, supply_from_e
 from doolatch.waves import WaveError, column, read_wrdata
 
 NS = 1e-9
-SPLIT = ("cells", "decoder", "slices", "footer")
+SPLIT = ("cells", "decoder", "slices", "footer", "sense_delay")
 
 
 def windows(waves, schedule, vdd, entries, length):

@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from doolatch.measure import MeasureError, charge, clock_edge
+from doolatch.measure import MeasureError, charge, clock_edge, words_ok
 from doolatch.readout import load_schedule, read_swing, reads, supply_from_environment
 from doolatch.waves import WaveError, column, read_wrdata
 
@@ -38,6 +38,17 @@ def access_energies(waves, schedule, vdd):
     return reads_energy, sleeps
 
 
+def ungrouped_words_ok(reads, observed):
+    """Words read right among the reads that belong to no named group (the checkerboard and its inverse)."""
+    if len(reads) != len(observed):
+        raise MeasureError("one observed word is needed for each read")
+    pairs = [(read, word) for read, word in zip(reads, observed) if not read.get("group")]
+    right, total = words_ok([read for read, _ in pairs], [word for _, word in pairs])
+    if total == 0:
+        raise MeasureError("no counted read outside the named groups")
+    return right
+
+
 def main(schedule_name="macro", waves_name="macro.txt", swing=True, timed=True):
     try:
         vdd = supply_from_environment()
@@ -49,7 +60,8 @@ def main(schedule_name="macro", waves_name="macro.txt", swing=True, timed=True):
             access_text = "" if record["access_ns"] is None else f" access {record['access_ns']:.3f} ns"
             access_text += f" ({record['error']})" if "error" in record else ""
             print(f"read at {record['time_ns']:.0f} ns: expected {record['expected']:x} read {read}{access_text}")
-        print(f"words_ok = {right}")
+        print(f"words_ok = {ungrouped_words_ok(schedule['reads'], [record['read'] for record in records])}")
+        print(f"all_words_ok = {right}")
         if timed:
             if access is None:
                 raise MeasureError("a read showed no output edge, so the run has no access time")

@@ -4,7 +4,7 @@ The model in `model/` describes a read of the macro by its equations. It predict
 
 ## Access time
 
-A read is captured at a rising edge of CLK (edge 0). The sequencer raises SAE at edge `n_SAE` of its phase table, so the access time of one output bit is
+A read is captured at a rising edge of CLK (edge 0). The sequencer raises SAE at edge `n_SAE` of its phase table, and the sense delay passes it to the slices, so the access time of one output bit is
 
     t_access = n_SAE * T_CLK + t_CK-SAE + t_buf + t_regen(dI) + t_latch + t_drv
 
@@ -12,7 +12,7 @@ A read is captured at a rising edge of CLK (edge 0). The sequencer raises SAE at
 |---|---|---|
 | n_SAE | clock edges from capture to SAE (2 at the default phase lengths) | the sequencer's phase-table model (`rtl/tb/phase_model.py`), which the cocotb testbench checks against the RTL |
 | T_CLK | clock period (1 ns) | the stimulus schedule |
-| t_CK-SAE | CLK to SAE, 50 % to 50 %, at the edge that raises SAE | sequencer run: the synthesised netlist on the kit's transistor-level cells and its estimated wire load, with the row decoder, the footer and four extracted slices as its loads |
+| t_CK-SAE | CLK to SAE at the slices' inputs, after the sense delay, 50 % to 50 %, at the edge that raises SAE | sequencer run: the synthesised netlist on the kit's transistor-level cells and its estimated wire load, with the sense delay, the row decoder, the footer and four extracted slices as its loads |
 | t_buf | SAE to the slice's buffered SAE | regeneration run |
 | t_regen | buffered SAE to the rise of the inverter on the latch output that falls | regeneration run, fitted as below |
 | t_latch | that rise to the SR latch's output (heldb), separately for Q rising and falling | regeneration run |

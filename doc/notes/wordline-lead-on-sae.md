@@ -8,4 +8,4 @@ The row decoder's own WLEN to wordline delay at ss_cold is 610 ps (rowdec_check)
 
 ## Open
 
-Whether 0.33 ns lets the cell current settle in the sense input at ss_cold is for the readpath and macro testbenches to show. If it does not, the options are SENSE_CYCLES = 2 (one more cycle of access time), a faster decoder at the cost of standby leakage, or a WLEN launched earlier in the cycle.
+Closed by the sense delay in the core (note "Read window at the slow corner, 1.08 V and 85 C"), which keeps the cycle counts and the decoder and gives the read a window of about one cycle at every corner.

@@ -51,8 +51,8 @@ def initial_word(addr):
 
 
 # Written in this order and read back in the other. The last write is the complement of the
-# first read, so that every data line of that read starts from the wrong side. Rows 0 and 15
-# hold the inverse checkerboard by then, rows 6 and 9 their initial words.
+# first read, so that every data line of that read starts from the wrong side. Row 0 holds
+# the inverse checkerboard by then, rows 6 and 9 their initial words.
 OPPOSITE_WRITES = ((6, 1), (9, 2), (0, 1), (0, 0))
 OPPOSITE_READS = ((0, 1), (9, 2), (0, 0), (6, 1))
 

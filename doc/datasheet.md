@@ -52,15 +52,15 @@ That ratio keeps the read stable but fights the write. A write therefore first b
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 1278cb5 (2026-12-26, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 369b8cd (2026-12-26, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer, sense delay and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
-| Read access time, whole macro (ns) | 3.172 | 3.871 | 2.901 | 3.428 | 3.581 | at most 5 |
-| Read access time, model, slower of 2 samples (ns) | 3.115 | 3.776 | 2.855 | 3.364 | 3.473 | |
-| Model against the transistor read of readpath, worse of 2 samples (%) | 2.98 | 4.44 | 2.54 | 3.46 | 4.49 | at most 15 |
-| Peak bitline and data-line swing in a read (mV) | 333.7 | 243.0 | 418.8 | 258.0 | 311.3 | at most 500 |
-| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.135 | 1.544 | 2.885 | 1.655 | 1.597 | |
+| Read access time, whole macro (ns) | 3.497 | 4.276 | 3.161 | 3.802 | 3.947 | at most 5 |
+| Read access time, model, slower of 2 samples (ns) | 3.462 | 4.255 | 3.144 | 3.769 | 3.919 | |
+| Model against the transistor read of readpath, worse of 2 samples (%) | 1.00 | 1.06 | 0.54 | 1.19 | 1.03 | at most 15 |
+| Peak bitline and data-line swing in a read (mV) | 333.2 | 245.1 | 423.9 | 262.8 | 315.5 | at most 500 |
+| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.202 | 1.605 | 2.962 | 1.718 | 1.643 | |
 | Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 7.783 | 6.082 | 8.823 | 5.922 | 8.857 | at most 10 |
 | Write swing, data lines and written bitline, worst of 16 samples (mV) | 355.5 | 247.2 | 459.3 | 264.0 | 338.9 | at most 500 (own row) |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
@@ -68,28 +68,31 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 1278
 | Worst cell read current, 2 samples (uA) | 15.15 | 11.70 | 17.75 | 13.03 | 11.16 | at least 8 (own row) |
 | Read-failure rate per bit-read, model, analytic, higher of 2 samples | 10^-112.1 | 10^-23.1 | 10^-148.5 | 10^-73.7 | 10^-66.8 | |
 | Words right, whole macro, with a sleep and wake between the read passes (of 16) | 16 | 16 | 16 | 16 | 16 | at least 16 |
+| Words right, whole macro, those 16 and four written over the opposite value of every cell (of 20) | 20 | 20 | 20 | 20 | 20 | at least 20 (own row) |
 | Words right, drawn slice alone (of 8) | 8 | 8 | 8 | 8 | 8 | at least 8 |
 | Sleep clamp level VSSC, footer testbench (mV) | 478.1 | 503.4 | 574.7 | 462.1 | 479.0 | 400 to 600 (own rows) |
 | Highest VSSC after sleep entry from the awake state (mV) | 478.1 | 503.4 | 575.7 | 462.1 | 481.4 | at most 600 (own row) |
 | Phase margin of the clamp's loop (degrees; 180 where its gain stays under 1) | 180 | 109.3 | 104.9 | 180 | 110.7 | at least 45 (own row) |
 | VSSC after a supply ramp in sleep (mV) | 478.1 | 503.4 | 574.7 | 462.1 | 479.0 | 400 to 600 (own row) |
 | Wake time of VSSC to under 50 mV, footer testbench (ns) | 0.323 | 0.522 | 0.311 | 0.421 | 0.412 | |
-| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.302 | 1.064 | 1.902 | 0.973 | 1.093 | |
+| Energy of a sleep of 4 cycles with its entry and wake, whole macro (pJ) | 1.351 | 1.289 | 1.909 | 1.084 | 1.232 | |
 | Hold SNM in sleep, load sources at 600 mV, bitlines floating, worst of 30 samples (mV) | 250.2 | 207.1 | 260.8 | 198.2 | 175.6 | at least 100 (own row) |
 
 | Characteristic | Value | Condition | Limit |
 |---|---|---|---|
-| Read energy per 4-bit access from VDDA | 2.154 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Read energy per 4-bit access from VDDA | 2.231 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
 | Write energy per 4-bit access from VDDA, assist included | 3.341 pJ | tt, five cycles at 1 GHz and an idle edge, sequencer excluded | |
-| Standby leakage, sleep, clock stopped | 726.9 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
+| Standby leakage, sleep, clock stopped | 741.7 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
 | Words right, whole pattern (of 60) | 60 | tt | at least 60 |
+| Words right, whole macro (of 20) | 20 | ss, 1.08 V, 85 C (ss_cold at 85 C) | at least 20 (own row) |
+| Read access time, whole macro, same run | 4.415 ns | ss, 1.08 V, 85 C | |
 | Slice reads right at ff and fs, 1.32 V, -40 C (of 8) | 8 | extracted slice, signoff/datapath.toml | at least 8 |
 | Slice area | 843.75 um2 | | |
 | Sequencer routing violations, stock flow at 1 GHz | 0 | scripts/seqflow.py, clock tree built by the script | none |
 | Sequencer worst slack, slow Liberty corner (1.08 V, 125 C), 5 % derate | +0.028 ns | scripts/seqflow.py | at least 0 |
 | Sequencer worst slack, fast Liberty corner, 5 % derate | +0.125 ns | scripts/seqflow.py | at least 0 |
 | Sequencer checks failed, cocotb testbench; outputs unknown after reset | 0; 0 | RTL in Icarus | 0; 0 |
-| Sequencer accesses whose column select keeps the phase table (of 42), wire load 2 fF and 1 fF a load, CLK through sg13g2_buf_2 and sg13g2_buf_4 | 42 | ss_cold, seqwire, synthesised netlist at transistor level | at least 42 (own row) |
+| Sequencer accesses whose column select keeps the phase table (of 50), wire load 2 fF and 1 fF a load, CLK through sg13g2_buf_2 and sg13g2_buf_4 | 50 | ss_cold, seqwire, synthesised netlist at transistor level | at least 50 (own row) |
 | Sequencer clock edges with an output off the phase table, same run | 0 | ss_cold, seqwire | none (own row) |
 
 The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. A read captured on the edge that closes a write also carries the write's close and is left out. The plots in this datasheet are drawn by `scripts/plots.py` (`make plots`) from the run of b9558e0, before the current-mode write and the clamp's redesign, so they show the older write.
@@ -104,11 +107,12 @@ From the energy testbench at tt (1.2 V, 27 C), in which each block of the core d
 
 | Block | Read (pJ) | Write (pJ) |
 |---|---|---|
-| Cells, through the column supplies | 0.714 | 0.912 |
-| Row decoder and wordline | 0.617 | 0.618 |
-| Four slices: column periphery, sense amplifiers, write drivers and the assist | 0.823 | 1.810 |
+| Cells, through the column supplies | 0.717 | 0.912 |
+| Row decoder and wordline | 0.616 | 0.618 |
+| Four slices: column periphery, sense amplifiers, write drivers and the assist | 0.824 | 1.811 |
+| Sense delay and the SAE line | 0.073 | 0.000 |
 | Footer and clamp | 0.000 | 0.000 |
-| Total | 2.154 | 3.341 |
+| Total | 2.231 | 3.341 |
 
 The voltage-mode write of the earlier build took 3.786 pJ, of which the slices took 2.307 pJ (run of 46e1f33). The slice is one extracted netlist with one supply, so its share is split on the schematic slice by the slice_energy testbench (`make slice-split`, run at tt on commit 7145734 outside the sign-off), one slice, one write and one read of the same cell:
 
@@ -123,7 +127,7 @@ The voltage-mode write of the earlier build took 3.786 pJ, of which the slices t
 | of which current branches | 0.007 | 0.150 |
 | Slice | 0.231 | 0.353 |
 
-The write driver takes 0.148 pJ of a slice's write and the assist's share devices 0.143 pJ. The column supply's recharge after the assist is drawn through the header into the cells, so it appears in the cells' share (0.912 pJ for the four slices' columns in the energy testbench). The sense amplifier's negative share in the write is charge that the data lines' lift couples back through the input loads' gates. The awake idle current late in the read windows is 224.5 nA at tt.
+The write driver takes 0.148 pJ of a slice's write and the assist's share devices 0.143 pJ. The column supply's recharge after the assist is drawn through the header into the cells, so it appears in the cells' share (0.912 pJ for the four slices' columns in the energy testbench). The sense amplifier's negative share in the write is charge that the data lines' lift couples back through the input loads' gates. The awake idle current late in the read windows is 225.4 nA at tt. The sense delay's share of a read is mostly the SAE line, which the sequencer's supply VDDD charged before.
 
 ## Read path
 
@@ -148,17 +152,17 @@ The read-path model (page "Read-path model") takes its parameters from block run
 
 | Figure, slower or worse of 2 samples | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| CLK to SAE, synthesised sequencer at transistor level with its wire load (ps) | 371.1 | 588.6 | 270.0 | 457.2 | 471.2 |
+| CLK to SAE at the slices, synthesised sequencer at transistor level with its wire load and the sense delay (ps) | 722.3 | 1073.0 | 561.5 | 868.1 | 919.7 |
 | SAE buffer (ps) | 107.2 | 173.0 | 75.1 | 132.3 | 139.4 |
 | Latch time constant of the fit (ps) | 135.1 | 234.5 | 120.0 | 157.3 | 177.4 |
 | SR latch, Q rising / falling (ps) | 102 / 182 | 161 / 293 | 75 / 128 | 141 / 228 | 130 / 243 |
 | Q driver, Q rising / falling (ps) | 61 / 74 | 96 / 128 | 44 / 49 | 72 / 101 | 85 / 91 |
 | Noise of the sense input, estimate from .noise (nA rms) | 59.8 | 64.9 | 55.7 | 67.0 | 46.5 |
 | Read-failure rate per bit-read, analytic (log10) | -112.1 | -23.1 | -148.5 | -73.7 | -66.8 |
-| Access time of the compared read, model (ns) | 3.115 | 3.776 | 2.855 | 3.364 | 3.473 |
-| Access time of the compared read, transistors (ns) | 3.204 | 3.938 | 2.926 | 3.476 | 3.626 |
+| Access time of the compared read, model (ns) | 3.462 | 4.255 | 3.144 | 3.769 | 3.919 |
+| Access time of the compared read, transistors (ns) | 3.495 | 4.293 | 3.161 | 3.812 | 3.953 |
 
-The model is 1.7 to 4.5 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
+The model is 0.1 to 1.2 % short at every corner. Its regeneration run holds the input current for 1.2 ns before SAE, while in a read the cell current starts with the wordline, so the model sees the larger imbalance. No read failed among 10^6 bit-reads drawn at any corner and sample, which bounds the rate below about 3 x 10^-6; the analytic tail gives the rate beyond that. The noise is an estimate, because ngspice has no periodic noise analysis: it is the noise that the data lines hold when SAE rises, without that of the cells and of the regeneration. The lowest rate margins are at ss_cold, where the offset sigma is largest.
 
 A read at tt from the whole-macro testbench, with the clock, one column's bitlines, its slice's data lines and Q, is shown below with the read butterfly of the sample of lowest read SNM.
 
@@ -196,8 +200,9 @@ From the standby testbench at ff_hot, 1.32 V, 85 C, each block's current from it
 | Array (through the 16 column supplies) | 330.0 |
 | Row decoder | 98.1 |
 | Footer and clamp | 31.5 |
+| Sense delay | 14.9 |
 | Slice 0 / 1 / 2 / 3 | 69.7 / 64.0 / 69.7 / 64.0 |
-| Total | 726.9 |
+| Total | 741.7 |
 
 In sleep the column periphery's buffers are gated: every buffer stage whose device is off in sleep has that device behind an 8/0.13 um PMOS header or a 3/0.13 um NMOS footer, so each output keeps its sleep level, and the share capacitor's reset is held off. The slice_sleep testbench (`make slice-split`, schematic slice at ff_hot, run on commit 7145734 outside the sign-off) splits a slice's 65.6 nA into the sense amplifier 34.1 nA (SAE buffer 8.8, latch 6.4, isolation 6.3, Q driver 5.0, precharge 4.4, SLEEP_N buffer 3.1), the column periphery 19.6 nA and the write driver 12.0 nA. Before the gating a slice drew 129.3 nA (note "Sleep gating of the column periphery"). A column of 16 cells at ff_hot leaks 19.37 nA without mismatch and 19.75 nA on average over 30 samples (`make standby-mismatch`), so the array's share is about 2 % higher over mismatch than the figure above.
 
@@ -216,5 +221,6 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843
 - The write's rail gap is 8.8 to 8.9 % at ff_hot and fs_hot, against 10 % allowed.
 - The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
 - The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
-- The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
+- The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI, on the macro testbench's stimulus of 42 accesses before its four opposite-state words were added, gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
+- The whole macro is judged at one crossing outside the sign-off corners, ss at 1.08 V and 85 C (function_slow_hot). At nine other crossings of the supply and temperature ranges it read all 20 words in single runs outside CI (note "Read window at the slow corner, 1.08 V and 85 C"). Without the sense delay the read at that crossing decided 0.56 ns after the wordline, with 27 to 46 mV on the data lines, and with the window cut to 0.29 ns reads of 0 came out 1.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

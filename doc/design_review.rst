@@ -318,5 +318,5 @@ signoff configuration; a row that is not met yet stands in ``signoff/pending``.
      - At ss, 1.08 V, 85 C, SAE rose 0.56 ns after the wordline; shorter, reads of 0
        gave 1.
      - serious
-     - Sense delay tracking the decoder; window about one cycle.
+     - Sense delay before the slices; window about one cycle at every corner run.
      - function_all_words, function_slow_hot.

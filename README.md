@@ -1,6 +1,6 @@
 # Doolatch
 
-Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-energy scratchpad in a microcontroller's always-on domain. It holds 64 words of 4 bits in a 16 by 16 array with a 4:1 column mux, and its main figure is the read energy per access at 1.2 V. Bitlines rest at ground and the cell's PMOS act as drivers, a separated flip-flop current-mode sense amplifier reads, and a p-type separated flip-flop current-mode write driver writes with a bitline lift under 0.5 V, after the selected column's cell supply, lowered with the column still clamped, has pulled the cell's two nodes together. A sleep mode releases the cells' load sources to a clamped rail and gates the column periphery's buffers for standby. Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, and a SystemVerilog sequencer turns the clock into the access phases. Its sense enable reaches the slices through a sense delay that slows with the row decoder, so the wordline leads it by about 0.9 to 1 ns at every corner. The datasheet is in `doc/datasheet.md`.
+Doolatch is a 256-bit current-mode SRAM macro for IHP SG13G2, meant as a low-energy scratchpad in a microcontroller's always-on domain. It holds 64 words of 4 bits in a 16 by 16 array with a 4:1 column mux, and its main figure is the read energy per access at 1.2 V. Bitlines rest at ground and the cell's PMOS act as drivers, a separated flip-flop current-mode sense amplifier reads, and a p-type separated flip-flop current-mode write driver writes with a bitline lift under 0.5 V, after the selected column's cell supply, lowered with the column still clamped, has pulled the cell's two nodes together. A sleep mode releases the cells' load sources to a clamped rail and gates the column periphery's buffers for standby. Every circuit is a hand-written SPICE subcircuit on sg13_lv devices, and a SystemVerilog sequencer turns the clock into the access phases. Its sense enable reaches the slices through a sense delay that is slowest at the slow corner and hot, so the wordline leads it by 0.89 to 0.99 ns at the five corners (hand runs outside CI, note "Read window at the slow corner, 1.08 V and 85 C"). The datasheet is in `doc/datasheet.md`.
 
 ```
             A[5:2]            A[1:0], D[3:0], WEN, CEN, SLEEP, RST_N
@@ -77,10 +77,11 @@ The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100
 | `/usr/bin/time -v .ci/run` | ef31395 | 8 | 36.5 min | 239 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 1278cb5 | 8 | 69.2 min | 412 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 369b8cd | 8 | 59.8 min | 380 min | rc 0, PASS and PASS |
+| `/usr/bin/time -v .ci/run` | 2eab4fe | 8 | 54.9 min | 343 min | rc 0, PASS and PASS |
 
 The run of 1278cb5 adds the seqwire testbench (19.5 minutes at ss_cold) and the sequencer's wire load. It is not comparable with the runs before it: for its first 12 minutes five simulations outside CI shared the machine, and the write and energy testbenches, which do not simulate the sequencer's netlist, took 64.9 and 34.5 minutes against 40.1 and 8.3, so the machine ran slower through the run; the cause was not traced and the run was not repeated. The run of ef31395, which changes only documents, the pending list and the post scripts' shared printing, gave the same figures value for value. No two-core run of either commit was made. At 237 CPU minutes (7145734) the whole run needs about two hours on two cores, and at the 380 of 369b8cd more than three, against the plan's 100 minutes and CI's limit of 120, so a two-core machine would not finish it. The budget stands in `signoff/pending`.
 
-The run of 369b8cd adds four words to the macro testbench (241 ns against 205) and its sixth run, at ss, 1.08 V and 85 C, and the sense delay's few devices to every deck of the core. One whole-macro run outside CI shared the machine for its first five minutes. The write and energy testbenches, which the change does not touch, took 56.9 and 29.1 minutes against 40.1 and 8.3 in the run of 7145734, so this machine still runs slower than it did then; the cause was not traced. The table gives each testbench's time in the run of 369b8cd as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
+The run of 369b8cd adds four words to the macro testbench (241 ns against 205) and its sixth run, at ss, 1.08 V and 85 C, and the sense delay's few devices to every deck of the core. One whole-macro run outside CI shared the machine for its first five minutes. The run of 2eab4fe, which changes documents, the pending list and sequencer_select_wire's bar, ran alone and gave the same figures value for value in 343 CPU minutes; no two-core run of either commit was made. The write and energy testbenches, which the change does not touch, took 56.9 and 29.1 minutes against 40.1 and 8.3 in the run of 7145734, so this machine still runs slower than it did then; the cause was not traced. The table gives each testbench's time in the run of 369b8cd as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|

@@ -34,7 +34,7 @@ A request is accepted on a rising edge of CLK that sees CEN high while BUSY is l
 | 4 | idle, next request accepted | wordline down; BUSY low |
 | 5 | | write driver and column select down, column clamped; next request accepted |
 
-SAE reaches the sense amplifiers through the sense delay in the core, six inverters of which the middle three have 0.3 um channels. It delays both edges of SAE by 0.31 ns at ff_hot, 0.37 ns at tt and 0.52 ns at ss_cold, and by 0.57 ns at ss, 1.08 V and 85 C, about as the row decoder slows from its enable to the wordline. The selected wordline therefore leads SAE at the slices by 0.89 ns (ss_cold) to 0.99 ns (ff_hot), and the data lines carry most of the cell's difference when the sense amplifier decides. SAE falls at the slices 0.04 to 0.18 ns before the wordline. These timings come from hand runs of the macro deck with the read case of note "Read window at the slow corner, 1.08 V and 85 C" at the five corners and that crossing, outside CI.
+SAE reaches the sense amplifiers through the sense delay in the core, six inverters of which the middle three have 0.3 um channels. It delays both edges of SAE by 0.31 ns at ff_hot, 0.37 ns at tt and 0.52 ns at ss_cold, and by 0.57 ns at ss, 1.08 V and 85 C, slowest where the row decoder is slow. The selected wordline leads SAE at the slices by 0.89 ns (ss_cold) to 0.99 ns (ff_hot), and the data lines carry most of the cell's difference when the sense amplifier decides. SAE falls at the slices 0.04 to 0.18 ns before the wordline. These timings come from hand runs of the macro deck with the read case of note "Read window at the slow corner, 1.08 V and 85 C" at the five corners and that crossing, outside CI.
 
 A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. A write cut short by RST_N leaves every cell holding valid data, and the cell being written holds either value (note "Write interrupted by reset"). In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
 

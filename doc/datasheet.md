@@ -8,7 +8,7 @@ Bitlines and data lines rest at ground. A read opens the wordline with the selec
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | in | timing clock, 1 GHz nominal; inputs are sampled on its rising edge |
+| CLK | in | timing clock, 1 GHz nominal; inputs are sampled on its rising edge and change half a period after it |
 | RST_N | in | reset, active low, asserted asynchronously and released through two flip-flops; forces the awake idle state |
 | CEN | in | access request, active high |
 | WEN | in | 1 writes, 0 reads |
@@ -23,7 +23,9 @@ Column c belongs to output bit c / 4 and is picked by select c mod 4.
 
 ## Access sequence
 
-A request is accepted on a rising edge of CLK that sees CEN high while BUSY is low (edge 0). A, WEN and D are captured on that edge, and BUSY is registered high from it. A request made while BUSY is high is ignored. CLK must keep running while BUSY is high, except in sleep.
+A request is accepted on a rising edge of CLK that sees CEN high while BUSY is low (edge 0). A, WEN and D are captured on that edge, and BUSY is registered high from it. CEN, WEN, SLEEP, A and D must change half a period after the rising edge of CLK, so that they are stable from the falling edge before the sampling edge to the falling edge after it. A host that launches them on the rising edge needs at least half a period of hold delay. A request made while BUSY is high is ignored. CLK must keep running while BUSY is high, except in sleep.
+
+At 1 GHz the inputs are therefore stable for 0.5 ns before and 0.5 ns after the sampling edge. The design is checked only with inputs that change at the falling edge. Every transistor-level testbench that drives them does so, each through an sg13g2_buf_2, and the sequencer's timing constraints take 0.5 ns after CLK as both their earliest and their latest arrival. Neither half has much to spare. In the routed sequencer's timing run SLEEP's path to its register has 0.028 ns of setup slack at the slow Liberty corner (run of 369b8cd). A[5:2] and D go to registers on a gated clock. In the synthesised sequencer at transistor level, with its wire load, that clock reaches them 0.19 ns (ff_hot), 0.26 ns (tt), 0.33 ns (sf_cold and fs_hot) and 0.42 ns (ss_cold) after CLK at the macro pin, so a change of A or D within that time after the edge can be captured (hand run outside CI of the seqwire testbench's netlist and its first 22 ns of stimulus, commit 2eab4fe). In the routed sequencer of the run of 369b8cd the flow's hold repair has put a delay cell (sg13g2_dlygate4sd3_1) into each of those eight paths, and at the slow Liberty corner that clock reaches the registers about 0.5 ns after the CLK pin, as late as the falling edge (OpenSTA by hand on that routed netlist). The transistor-level testbenches run the synthesised netlist without the delay cells. A slower clock widens both halves of the window.
 
 | Edge | Read | Write |
 |---|---|---|
@@ -60,7 +62,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 369b
 | Read access time, model, slower of 2 samples (ns) | 3.462 | 4.255 | 3.144 | 3.769 | 3.919 | |
 | Model against the transistor read of readpath, worse of 2 samples (%) | 1.00 | 1.06 | 0.54 | 1.19 | 1.03 | at most 15 |
 | Peak bitline and data-line swing in a read (mV) | 333.2 | 245.1 | 423.9 | 262.8 | 315.5 | at most 500 |
-| Read energy per access at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.202 | 1.605 | 2.962 | 1.718 | 1.643 | |
+| Read energy per access, reads back to back with CLK at 1 GHz, whole macro, higher of the reads not captured on a write's closing edge (pJ) | 2.202 | 1.605 | 2.962 | 1.718 | 1.643 | |
 | Write rail gap at the wordline fall, worst of 16 mismatch samples (%) | 7.783 | 6.082 | 8.823 | 5.922 | 8.857 | at most 10 |
 | Write swing, data lines and written bitline, worst of 16 samples (mV) | 355.5 | 247.2 | 459.3 | 264.0 | 338.9 | at most 500 (own row) |
 | Read SNM, worst of 30 mismatch samples (mV) | 258.7 | 212.0 | 283.1 | 239.7 | 209.9 | at least 120 |
@@ -80,7 +82,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 369b
 
 | Characteristic | Value | Condition | Limit |
 |---|---|---|---|
-| Read energy per 4-bit access from VDDA | 2.231 pJ | tt, 1.2 V, 27 C, 20 MHz, sequencer excluded | at most 2.5 pJ |
+| Read energy per 4-bit access from VDDA | 2.231 pJ | tt, 1.2 V, 27 C, one read every 50 ns (20 MHz) with CLK at 1 GHz, sequencer excluded | at most 2.5 pJ |
 | Write energy per 4-bit access from VDDA, assist included | 3.341 pJ | tt, five cycles at 1 GHz and an idle edge, sequencer excluded | |
 | Standby leakage, sleep, clock stopped | 741.7 nA | ff_hot, 1.32 V, 85 C | at most 1000 nA |
 | Words right, whole pattern (of 60) | 60 | tt | at least 60 |
@@ -95,7 +97,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit 369b
 | Sequencer accesses whose column select keeps the phase table (of 50), wire load 2 fF and 1 fF a load, CLK through sg13g2_buf_2 and sg13g2_buf_4 | 50 | ss_cold, seqwire, synthesised netlist at transistor level | at least 50 (own row) |
 | Sequencer clock edges with an output off the phase table, same run | 0 | ss_cold, seqwire | none (own row) |
 
-The read energy at 1 GHz is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the 20 MHz figure. A read captured on the edge that closes a write also carries the write's close and is left out. The plots in this datasheet are drawn by `scripts/plots.py` (`make plots`) from the run of b9558e0, before the current-mode write and the clamp's redesign, so they show the older write.
+The back-to-back read energy is the charge from VDDA over the four cycles of each read in the macro testbench, with no idle time, so it holds less leakage than the figure with one read every 50 ns. A read captured on the edge that closes a write also carries the write's close and is left out. The plots in this datasheet are drawn by `scripts/plots.py` (`make plots`) from the run of b9558e0, before the current-mode write and the clamp's redesign, so they show the older write.
 
 ![read access time with the model, read energy and read margin ratio by corner](img/corners.png)
 
@@ -103,7 +105,7 @@ The read access at tt misses the 3 ns stretch goal, and the standby leakage miss
 
 ## Energy
 
-From the energy testbench at tt (1.2 V, 27 C), in which each block of the core draws from its own VDDA source and the cells draw through 0 V sources between the slices' column-supply headers and the array. A read is taken over its 50 ns window at 20 MHz and a write over its five cycles and the idle edge after it at 1 GHz; the figures are those of the higher of two reads and of three writes. The sequencer's supply VDDD is not included.
+From the energy testbench at tt (1.2 V, 27 C), in which each block of the core draws from its own VDDA source and the cells draw through 0 V sources between the slices' column-supply headers and the array. A read is taken over its 50 ns window, one read every 50 ns (20 MHz) with CLK at 1 GHz. The cells of the open row draw their read current while the wordline is on, which is two clock cycles, so a slower clock raises the read energy. A write is taken over its five cycles and the idle edge after it. The figures are those of the higher of two reads and of three writes. The sequencer's supply VDDD is not included.
 
 | Block | Read (pJ) | Write (pJ) |
 |---|---|---|
@@ -222,5 +224,6 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843
 - The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
 - The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
 - The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI, on the macro testbench's stimulus of 42 accesses before its four opposite-state words were added, gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
+- No setup or hold time of the inputs has been characterised. They are checked only with changes at the falling edge of a 1 GHz clock. There SLEEP has 0.028 ns of setup slack at the slow Liberty corner, and the hold margin of A[5:2] and D at ss_cold is 0.08 ns less the register's hold time (section Access sequence).
 - The whole macro is judged at one crossing outside the sign-off corners, ss at 1.08 V and 85 C (function_slow_hot). At nine other crossings of the supply and temperature ranges it read all 20 words in single runs outside CI (note "Read window at the slow corner, 1.08 V and 85 C"). Without the sense delay the read at that crossing decided 0.56 ns after the wordline, with 27 to 46 mV on the data lines, and with the window cut to 0.29 ns reads of 0 came out 1.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

@@ -78,10 +78,11 @@ The plan allows 200 CPU minutes for the whole CI run, so that it ends within 100
 | `/usr/bin/time -v .ci/run` | 1278cb5 | 8 | 69.2 min | 412 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 369b8cd | 8 | 59.8 min | 380 min | rc 0, PASS and PASS |
 | `/usr/bin/time -v .ci/run` | 2eab4fe | 8 | 54.9 min | 343 min | rc 0, PASS and PASS |
+| `/usr/bin/time -v .ci/run` | 423b2e5 | 8 | 65.5 min | 406 min | rc 0, PASS and PASS |
 
 The run of 1278cb5 adds the seqwire testbench (19.5 minutes at ss_cold) and the sequencer's wire load. It is not comparable with the runs before it: for its first 12 minutes five simulations outside CI shared the machine, and the write and energy testbenches, which do not simulate the sequencer's netlist, took 64.9 and 34.5 minutes against 40.1 and 8.3, so the machine ran slower through the run; the cause was not traced and the run was not repeated. The run of ef31395, which changes only documents, the pending list and the post scripts' shared printing, gave the same figures value for value. No two-core run of either commit was made. At 237 CPU minutes (7145734) the whole run needs about two hours on two cores, and at the 380 of 369b8cd more than three, against the plan's 100 minutes and CI's limit of 120, so a two-core machine would not finish it. The budget stands in `signoff/pending`.
 
-The run of 369b8cd adds four words to the macro testbench (241 ns against 205) and its sixth run, at ss, 1.08 V and 85 C, and the sense delay's few devices to every deck of the core. One whole-macro run outside CI shared the machine for its first five minutes. The run of 2eab4fe, which changes documents, the pending list and sequencer_select_wire's bar, ran alone and gave the same figures value for value in 343 CPU minutes; no two-core run of either commit was made. The write and energy testbenches, which the change does not touch, took 56.9 and 29.1 minutes against 40.1 and 8.3 in the run of 7145734, so this machine still runs slower than it did then; the cause was not traced. The table gives each testbench's time in the run of 369b8cd as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
+The run of 369b8cd adds four words to the macro testbench (241 ns against 205) and its sixth run, at ss, 1.08 V and 85 C, and the sense delay's few devices to every deck of the core. One whole-macro run outside CI shared the machine for its first five minutes. The run of 2eab4fe, which changes documents, the pending list and sequencer_select_wire's bar, ran alone and gave the same figures value for value in 343 CPU minutes; no two-core run of either commit was made. The write and energy testbenches, which the change does not touch, took 56.9 and 29.1 minutes against 40.1 and 8.3 in the run of 7145734, so this machine still runs slower than it did then; the cause was not traced. The run of 423b2e5, which changes documents only, gave the same figures value for value in 406 CPU minutes, every testbench taking 15 to 25 % longer than in the run of 2eab4fe. The table gives each testbench's time in the run of 369b8cd as the sum of the wall times of its runs (from the run folders' file times), each of which is one single-threaded ngspice (the pattern's three segments run side by side), with up to eight running at once.
 
 | Testbench | Runs | Wall time of all runs | Longest run |
 |---|---|---|---|

@@ -224,6 +224,6 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843
 - The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
 - The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
 - The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI, on the macro testbench's stimulus of 42 accesses before its four opposite-state words were added, gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
-- No setup or hold time of the inputs has been characterised. They are checked only with changes at the falling edge of a 1 GHz clock. There SLEEP has 0.028 ns of setup slack at the slow Liberty corner, and the hold margin of A[5:2] and D at ss_cold is 0.08 ns less the register's hold time (section Access sequence).
+- No setup or hold time of the inputs has been characterised. They are checked only with changes at the falling edge of a 1 GHz clock, and little of either half of that window is spare: the setup of SLEEP at the slow Liberty corner and the hold of A[5:2] and D at ss_cold, where their capture clock comes 0.08 ns before the falling edge (section Access sequence).
 - The whole macro is judged at one crossing outside the sign-off corners, ss at 1.08 V and 85 C (function_slow_hot). At nine other crossings of the supply and temperature ranges it read all 20 words in single runs outside CI (note "Read window at the slow corner, 1.08 V and 85 C"). Without the sense delay the read at that crossing decided 0.56 ns after the wordline, with 27 to 46 mV on the data lines, and with the window cut to 0.29 ns reads of 0 came out 1.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

@@ -6,7 +6,7 @@ In the first netlist the clock gate sg13g2_lgcp_1 drove the twelve capture regis
 
 ## Fix
 
-The gated clock now passes a kit sg13g2_buf_8 (doolatch_tree_buffer), like the clock root and the synchronised reset. The capture registers still see the latest clock of the design. In sequencer_check, CLK to ROW is 0.46 ns at tt and 0.73 ns at ss_cold, against 0.29 to 0.31 ns and 0.46 to 0.51 ns for the phase outputs. The row address still settles 0.85 ns (tt) and 0.75 ns (ss_cold) before WLEN rises.
+The gated clock now passes a kit sg13g2_buf_8 (doolatch_tree_buffer), like the clock root and the synchronised reset. The capture registers still see the latest clock of the design. In sequencer_check on that netlist CLK to ROW was then 0.46 ns at tt and 0.73 ns at ss_cold, against 0.29 to 0.31 ns and 0.46 to 0.51 ns for the phase outputs, and the row address settled 0.85 ns (tt) and 0.75 ns (ss_cold) before WLEN rose.
 
 ## Consequence for the macro's inputs
 

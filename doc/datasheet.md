@@ -15,8 +15,8 @@ Bitlines and data lines rest at ground. A read opens the wordline with the selec
 | A[5:0] | in | A[5:2] row, A[1:0] column select |
 | D[3:0] | in | write data |
 | SLEEP | in | 1 puts the macro into sleep at the next idle edge that carries no request; 0 wakes it |
-| Q[3:0] | out | read data, held until the next read; held through sleep |
-| BUSY | out | high while an access is in progress, through reset and its release, in sleep and while waking |
+| Q[3:0] | out | read data, valid the read access time after the capture edge and held until the next read; held through sleep |
+| BUSY | out | high from the edge that takes a request until the edge that can take the next, in reset and its release, in sleep and while waking |
 | VDDA, VDDD, VSS | supply | analog supply, sequencer supply, common ground |
 
 Column c belongs to output bit c / 4 and is picked by select c mod 4.
@@ -32,13 +32,15 @@ At 1 GHz the inputs are therefore stable for 0.5 ns before and 0.5 ns after the 
 | 0 | capture A, WEN, D | capture A, WEN, D |
 | 1 | wordline up, selected column released and connected | wordline up, column selected but still clamped, write assist on (WA), column supply lowered |
 | 2 | sense enable up | selected column released, write driver on |
-| 3 | wordline, column select and sense enable down, column clamped; Q held | write assist off, column supply restored |
+| 3 | wordline, column select and sense enable down, column clamped; BUSY low | write assist off, column supply restored |
 | 4 | idle, next request accepted | wordline down; BUSY low |
 | 5 | | write driver and column select down, column clamped; next request accepted |
 
 SAE reaches the sense amplifiers through the sense delay in the core, six inverters of which the middle three have 0.3 um channels. It delays both edges of SAE by 0.31 ns at ff_hot, 0.37 ns at tt and 0.52 ns at ss_cold, and by 0.57 ns at ss, 1.08 V and 85 C, slowest where the row decoder is slow. The selected wordline leads SAE at the slices by 0.89 ns (ss_cold) to 0.99 ns (ff_hot), and the data lines carry most of the cell's difference when the sense amplifier decides. SAE falls at the slices 0.04 to 0.18 ns before the wordline. These timings come from hand runs of the macro deck with the read case of note "Read window at the slow corner, 1.08 V and 85 C" at the five corners and that crossing, outside CI.
 
-A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. A write cut short by RST_N leaves every cell holding valid data, and the cell being written holds either value (note "Write interrupted by reset"). In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
+A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. Q is valid the read access time after edge 0 (section Characteristics). At 1 GHz that is after edge 4 at ss_cold (4.276 ns) and at ss, 1.08 V and 85 C (4.415 ns), and at fs_hot (3.947 ns) 0.053 ns before edge 4 at the CLK pin, which a host register cannot count on once its setup time and its clock's offset from the pin are taken. Q is therefore taken on edge 5 or later. The specification's 5 ns from the clock edge to valid output is edge 5 at 1 GHz, and the slowest of these access times leaves 0.585 ns before it. BUSY is registered low at edge 3 of a read, so edge 4 sees it low and can take the next request; BUSY does not mark valid data. Q then holds the word until the sense amplifier decides the next read, which comes after that read's edge 2 and its CLK to SAE delay (about 0.56 ns at ff_hot, section Read path), so with reads back to back Q can be taken on edge 5 or edge 6 of the earlier read. The macro testbench takes Q 5.8 ns after each capture edge, 1.8 ns into the next read where reads follow back to back, and read every word right at the five corners and at ss, 1.08 V and 85 C (run of 369b8cd).
+
+A write cut short by RST_N leaves every cell holding valid data, and the cell being written holds either value (note "Write interrupted by reset"). In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
 
 ## Sleep
 
@@ -54,7 +56,7 @@ That ratio keeps the read stable but fights the write. A write therefore first b
 
 ## Characteristics
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 369b8cd (2026-12-26, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer, sense delay and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 369b8cd (2026-12-26, 8 cores), which runs both sign-off configurations. The data path slice is simulated from its extracted layout (capacitance only); the cells, row decoder, footer, sense delay and sequencer are schematics with estimated wire loads and the kit's junction areas. Access time runs from the rising clock edge at the CLK pin that takes the request to the last 50 % crossing of Q, with Q loaded by one sg13g2_buf_1 and 10 fF. Mismatch figures are the worst of the samples given. Model figures are marked as such. The plots are from earlier runs and are named under each.
 
 | Characteristic | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -224,6 +226,7 @@ The data path slice is drawn by `layout/datapath.py` (gdstk, `make layout`), 843
 - The offset mean of the drawn slice is about -1 uA at every corner since the current-mode write was drawn into it, and the margin ratio at ss_cold fell from 13.0 to 10.0 (note "Offset after the write's rebuild").
 - The SLEEP_N line now loads the gated column periphery of every slice, and its rise from the sequencer's output takes about 0.2 ns; the wake still ends within its two cycles.
 - The sequencer meets 1 GHz at the slow Liberty corner with 28 ps to spare, through a clock tree that the flow script builds by hand (note "Sequencer slack at the slow corner"). No Liberty of the kit covers ss at -40 C. There the seqwire testbench runs the synthesised netlist at transistor level with an estimated wire load on every net (2 fF and 1 fF a load, fitted to the routed sequencer) and CLK through an sg13g2_buf_2 or an sg13g2_buf_4, and compares every output with the phase table at every edge (rows sequencer_select_wire and sequencer_edges_wire, judged at ss_cold; one run at the other four corners outside CI, on the macro testbench's stimulus of 42 accesses before its four opposite-state words were added, gave 42 of 42 and no edge wrong; note "Column select at the slow corner with wire load"). The netlist's clock root is a root and a leaf buffer, the depth of the routed tree, not its seven leaves. With 2 fF and 1.5 fF a load SLEEP_N entered sleep one edge late in a hand run with CLK through the sg13g2_buf_2.
+- At 1 GHz Q settles after edge 4 of a read at ss_cold and at ss, 1.08 V and 85 C, and just before it at fs_hot, so a host takes a read's data on edge 5, one edge after BUSY has let it make the next request (section Access sequence). No row looks at Q at a given edge; read_access holds the access time at the five corners under 5 ns, which is edge 5 at 1 GHz.
 - No setup or hold time of the inputs has been characterised. They are checked only with changes at the falling edge of a 1 GHz clock, and little of either half of that window is spare: the setup of SLEEP at the slow Liberty corner and the hold of A[5:2] and D at ss_cold, where their capture clock comes 0.08 ns before the falling edge (section Access sequence).
 - The whole macro is judged at one crossing outside the sign-off corners, ss at 1.08 V and 85 C (function_slow_hot). At nine other crossings of the supply and temperature ranges it read all 20 words in single runs outside CI (note "Read window at the slow corner, 1.08 V and 85 C"). Without the sense delay the read at that crossing decided 0.56 ns after the wordline, with 27 to 46 mV on the data lines, and with the window cut to 0.29 ns reads of 0 came out 1.
 - The read-failure rate assumes Gaussian cell currents and offsets; the cell fit holds one mismatch draw of the 256 cells a sample, and its tail beyond 10^-6 is the analytic extrapolation.

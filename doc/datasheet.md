@@ -38,7 +38,7 @@ At 1 GHz the inputs are therefore stable for 0.5 ns before and 0.5 ns after the 
 
 SAE reaches the sense amplifiers through the sense delay in the core, six inverters of which the middle three have 0.3 um channels. It delays both edges of SAE by 0.31 ns at ff_hot, 0.37 ns at tt and 0.52 ns at ss_cold, and by 0.57 ns at ss, 1.08 V and 85 C, slowest where the row decoder is slow. The selected wordline leads SAE at the slices by 0.89 ns (ss_cold) to 0.99 ns (ff_hot), and the data lines carry most of the cell's difference when the sense amplifier decides. SAE falls at the slices 0.04 to 0.18 ns before the wordline. These timings come from hand runs of the macro deck with the read case of note "Read window at the slow corner, 1.08 V and 85 C" at the five corners and that crossing, outside CI.
 
-A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. Q is valid the read access time after edge 0 (section Characteristics). At 1 GHz that is after edge 4 at ss_cold (4.276 ns) and at ss, 1.08 V and 85 C (4.415 ns), and at fs_hot (3.947 ns) 0.053 ns before edge 4 at the CLK pin, which a host register cannot count on once its setup time and its clock's offset from the pin are taken. Q is therefore taken on edge 5 or later. The specification's 5 ns from the clock edge to valid output is edge 5 at 1 GHz, and the slowest of these access times leaves 0.585 ns before it. BUSY is registered low at edge 3 of a read, so edge 4 sees it low and can take the next request; BUSY does not mark valid data. Q then holds the word until the sense amplifier decides the next read, which comes after that read's edge 2 and its CLK to SAE delay (about 0.56 ns at ff_hot, section Read path), so with reads back to back Q can be taken on edge 5 or edge 6 of the earlier read. The macro testbench takes Q 5.8 ns after each capture edge, 1.8 ns into the next read where reads follow back to back, and read every word right at the five corners and at ss, 1.08 V and 85 C (run of 369b8cd).
+A read takes four cycles and a write five, because the edge that closes a write's column also takes the next request. Q is valid the read access time after edge 0 (section Characteristics). In the whole macro at transistor level with the extracted slice (run of 369b8cd), at 1 GHz that is after edge 4 at ss_cold (4.276 ns) and at ss, 1.08 V and 85 C (4.415 ns), and at fs_hot (3.947 ns) 0.053 ns before edge 4 at the CLK pin. That is too little to leave for a host register's setup time and for its clock's offset from the pin, neither of which any run here has measured. Q is therefore taken on edge 5 or later. The specification's 5 ns from the clock edge to valid output is edge 5 at 1 GHz, and the slowest of these access times leaves 0.585 ns before it. BUSY is registered low at edge 3 of a read, so edge 4 sees it low and can take the next request; BUSY does not mark valid data. Q then holds the word until the sense amplifier decides the next read, which comes after that read's edge 2 and its CLK to SAE delay (about 0.56 ns at ff_hot: the synthesised sequencer at transistor level with the extracted slices as loads, run of 369b8cd, section Read path), so with reads back to back Q can be taken on edge 5 or edge 6 of the earlier read. The macro testbench takes Q 5.8 ns after each capture edge, 1.8 ns into the next read where reads follow back to back, and read every word right at the five corners and at ss, 1.08 V and 85 C (run of 369b8cd).
 
 A write cut short by RST_N leaves every cell holding valid data, and the cell being written holds either value (note "Write interrupted by reset"). In the awake idle state every column is clamped, the wordlines, column selects, sense enable and write enable are low, the sense amplifier has no DC path and the write driver is off. The awake idle state is no standby state: it drew 4183 nA at ff_hot in the first build, and the clock must not stop in it.
 
